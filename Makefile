@@ -1,0 +1,37 @@
+# felrefwake build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
+
+.PHONY: all sizing wakeup test check mismatch300 clean
+
+all: sizing
+
+build/gmid/gmid.csv: design/gmid_tables.py
+	$(PYTHON) design/gmid_tables.py --jobs $(JOBS)
+
+sizing: build/gmid/gmid.csv
+	$(PYTHON) design/sizing.py
+
+wakeup: all
+	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
+	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, schematic, tt 1.8 V 27 C"
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
+	done
+
+mismatch300: all
+	mkdir -p doc/runs
+	$(SIGNOFF) sim signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
+
+clean:
+	rm -rf build

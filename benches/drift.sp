@@ -1,0 +1,38 @@
+felrefwake output drift from -40 to 125 C
+.include ../spice/felrefwake.spice
+
+* supply and enable
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* macro and load
+xdut vdd 0 en vref felrefwake
+cload vref 0 5p
+rload vref 0 20k
+
+.dc temp -40 125 5
+
+.control
+run
+
+* check regulation at every temperature
+let sense = abs(v(xdut.xcore.sa) - v(xdut.xcore.sb))
+meas dc sense_worst_v max sense
+meas dc vref_max max v(vref)
+meas dc vref_min min v(vref)
+meas dc vref_mean avg v(vref)
+meas dc g2_min min v(xdut.g2)
+meas dc g2_max max v(xdut.g2)
+meas dc tail_min min v(xdut.tail)
+let regulating = (sense_worst_v lt 1e-3) and (vref_min gt 1.164) and (vref_max lt 1.236)
+
+* box method, or a failing value where the loop does not regulate
+let box = (vref_max - vref_min) / vref_mean / 165 * 1e6
+let drift_ppm = regulating * box + (1 - regulating) * 1000
+print sense_worst_v
+print box
+print drift_ppm
+.endc
+.end

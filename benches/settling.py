@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Wake-up settling of vref from a transient record."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)"]
+BAND = 1e-3
+FINAL_SPAN = 2e-6
+GUARD = 20e-9
+AGREEMENT = 5e-4
+VREF_LOW, VREF_HIGH = 1.164, 1.236
+LOAD_OHMS = 20e3
+FAILED_US = 1000.0
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0][:len(COLUMNS)]] != COLUMNS:
+        raise RecordError(f"{path}: header does not begin with {' '.join(COLUMNS)}")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = [[float(word) for word in line] for line in lines[1:]]
+    except ValueError as error:
+        raise RecordError(f"{path}: unreadable number ({error})") from None
+    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
+        raise RecordError(f"{path}: {len(rows)} rows, or a row with missing columns")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise RecordError(f"{path}: time does not increase")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times at which values cross level in one direction."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def windows(record):
+    """(start, end) of each enabled window, from the en pin at half its high level."""
+    times, enable = record["time"], record["v(en)"]
+    level = max(enable) / 2
+    if max(enable) <= 0:
+        raise RecordError("en never rises")
+    starts = crossings(times, enable, level, True)
+    ends = crossings(times, enable, level, False)
+    found = []
+    for start in starts:
+        end = min([end for end in ends if end > start], default=times[-1])
+        found.append((start, end))
+    if not found:
+        raise RecordError("no rising edge of en in the record")
+    return found
+
+
+def mean(times, values, start, end):
+    """Time-weighted mean of values between start and end."""
+    area, span = 0.0, 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], start), min(times[index], end)
+        if high > low:
+            area += (high - low) * (values[index - 1] + values[index]) / 2
+            span += high - low
+    if span <= 0:
+        raise RecordError(f"no samples between {start:g} and {end:g} s")
+    return area / span
+
+
+def settling_time(times, values, start, end, final, band=BAND):
+    """Time from start until values stay within band of final up to end; None if they never do."""
+    low, high = final * (1 - band), final * (1 + band)
+    inside = [(time, value) for time, value in zip(times, values) if start <= time <= end]
+    if not inside or not low <= inside[-1][1] <= high:
+        return None
+    last_outside = None
+    for index, (time, value) in enumerate(inside):
+        if not low <= value <= high:
+            last_outside = index
+    if last_outside is None:
+        return 0.0
+    (time_before, before), (time_after, after) = inside[last_outside], inside[last_outside + 1]
+    edge = high if before > high else low
+    share = (edge - before) / (after - before)
+    return time_before + share * (time_after - time_before) - start
+
+
+def figures(record):
+    """The wakeup bench's figures, in their printed units."""
+    times, vref, supply = record["time"], record["v(vref)"], record["i(vsup)"]
+    # Stop each window short of en falling, before the power-down clamps act
+    spans = [(start, end - GUARD) for start, end in windows(record)]
+    if len(spans) < 2:
+        raise RecordError(f"{len(spans)} enabled window, two are needed (long and short sleep)")
+    ends = [mean(times, vref, end - FINAL_SPAN, end) for _, end in spans]
+    final = ends[0]
+    settled = [settling_time(times, vref, start, end, final) for start, end in spans]
+
+    # Hold every window to the output window and to the first
+    good = all(VREF_LOW <= value <= VREF_HIGH for value in ends)
+    good = good and all(abs(value - final) <= AGREEMENT * abs(final) for value in ends)
+    good = good and all(time is not None for time in settled)
+    worst = max(settled) * 1e6 if good else FAILED_US
+
+    start, end = spans[0]
+    current = -mean(times, supply, end - FINAL_SPAN, end) - final / LOAD_OHMS
+    result = [("wakeup_long_us", FAILED_US if settled[0] is None else settled[0] * 1e6),
+              ("wakeup_short_us", FAILED_US if settled[1] is None else settled[1] * 1e6),
+              ("wakeup_us", worst)]
+    result += [("vref_v", value) for value in ends]
+    result.append(("idd_on_ua", current * 1e6))
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat")
+    arguments = parser.parse_args()
+    try:
+        for name, value in figures(read_record(arguments.record)):
+            print(f"{name} = {value:.6g}")
+    except RecordError as error:
+        sys.exit(f"settling: {error}")
+
+
+if __name__ == "__main__":
+    main()

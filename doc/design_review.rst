@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by readers who had no part in
+it and worked from the requirements and the plan alone. A second reading of the
+plan later added the layout case R2-1. Each row below gives the failing case, its
+severity, the fix taken into the design, and the test or run that covers it.
+"Not covered yet" means that the part which would cover it is still on the
+pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss, 1.62 V, -40 C a diode-connected pfet_01v8 load needs about 1.3 V, so
+       the error amplifier's LVT pair and the buffer's pair sit in triode and vtop
+       never reaches its value.
+     - high
+     - Folded-cascode first stage in fw_erramp and fw_buffer, with no PMOS diode
+       load. Stage 1 reaches g2 over its whole range.
+     - ``design/sizing.py`` window check at ss, 1.62 V, -40 C and 125 C; the
+       wakeup, psrr and drift benches at the slow corner (psrr prints d1, d2,
+       tail and g2).
+   * - DR2
+     - A stage 2 sized at the mirror's current density puts about 10 pF on g2,
+       so the loop slows to 160 to 250 kHz and wake-up reaches about 10.7 us.
+     - high
+     - Stage 2 sized on its own at short L, C(g2) held at or below 0.5 pF and
+       printed by the sizing script.
+     - core_loop ``ugf_hz`` at every corner; wakeup at every corner.
+   * - DR3
+     - A second wake-up that fails (flat at 0 V, or stuck near the supply) passed,
+       because each window settled against its own end.
+     - high
+     - Both windows settle against the first window's final value, vref_v is
+       printed for each window, and wakeup_us is a failing value unless every
+       window ends within 1.164 to 1.236 V and within 0.05 % of the others.
+     - ``tests/test_settling.py``: a normal first window with a second one flat at
+       0 V and at 1.58 V, both failing.
+   * - DR4
+     - An en pulse of 0.3 to 2 us leaves the start-up inverter's output high in
+       sleep, and its pull-down fights the g2 clamp for up to 1 ms.
+     - high
+     - The start-up gate is clamped to vss by enb, and the g2 pull-down is in
+       series with an NMOS gated by en.
+     - sleep bench (aborted wake-ups and a supply ramp with en low) at every
+       corner, held at 125 C.
+   * - DR5
+     - A sleep bench that holds en low from the start cannot see a state left by
+       an on-period.
+     - medium
+     - The sleep bench wakes, runs 40 us, sleeps 50 us, then repeats the aborted
+       wake-ups.
+     - sleep bench. The planted start-up clamp fault is not covered yet.
+   * - DR6
+     - No block bench measured bias start-up or start-up release, so the model
+       would either read the wakeup bench or miss by about 40 %.
+     - medium
+     - bias_start and core_start block benches feed the model, which never reads
+       the wakeup bench's figures.
+     - Not covered yet (the model and its benches are pending).
+   * - DR7
+     - A bias start-up that never lets go still meets ibias and the vbg window on
+       the ramps.
+     - medium
+     - The ramp benches print the start-up's own current and print ibias as a
+       failing value above 1 % of the branch current.
+     - ramp_fast and ramp_slow. The planted copy with the release sense tied off
+       is not covered yet.
+   * - DR8
+     - The mismatch budget left out the sense taps, so a 30-sample sigma could
+       exceed 8 mV on up to 8 % of seeds.
+     - medium
+     - Tap segments of 2 by 2 units, taps in the budget (printed by the sizing
+       script), and a 300-sample make target.
+     - mismatch row (30 samples at tt); ``make mismatch300``.
+   * - DR9
+     - The planted faults could not fail their rows.
+     - medium
+     - PNP group of 7 aimed at vref_typ; missing start-up gate clamp aimed at
+       sleep_current.
+     - Not covered yet (the faults are pending).
+   * - DR10
+     - A divider set from a hand-calculated vtop gave 1.2086 V at typical.
+     - low
+     - The divider ratio is set from the simulated vtop.
+     - vref_typ at tt; the sizing script prints the predicted vtop and ratio.
+   * - DR11
+     - At R2/R1 = 10 the core gives vbg over the vref_typ limit and 46 to
+       48 ppm/C of curvature drift.
+     - high
+     - Ratio and divider set from a simulation of the core with the kit models.
+     - drift at every corner; vref_typ at tt.
+   * - DR12
+     - The LVT pair's gate capacitance on the sense taps puts a pole near 1 MHz
+       and leaves 40 to 44 deg of phase margin.
+     - high
+     - Non-dominant poles kept three times above the loop UGF by first-stage
+       current and tap impedance.
+     - core_loop ``phase_margin_deg`` and ``ugf_hz`` at every corner.
+   * - DR13
+     - A loop cut at one sense tap, or a probe at the vref pin, measures no real
+       loop gain.
+     - medium
+     - Core loop cut at vtop between stage 2 (with Cc) and fw_core with
+       fw_startup. Buffer loop cut between out and inm. Both benches wire the
+       leaf cells.
+     - core_loop and buffer_loop decks.
+   * - DR14
+     - At reltol 1e-3 vbg moved by 1.2 mV between neighbouring temperatures, a
+       1.1 to 1.3 V guard passed a crushed loop, and the buffer's output PMOS
+       gate must reach 0.37 V at slow.
+     - medium
+     - reltol=1e-4 in the configuration, a regulation guard (sense nodes within
+       1 mV, vref within 1.164 to 1.236 V) in every bench that rests on an
+       operating point, and a wide-swing cascode mirror in the buffer.
+     - drift at every corner; buffer_loop at slow. A planted crushed operating
+       point is not covered yet.
+   * - R2-1
+     - An off-centre core (Q1 swapped with a neighbouring Q2) stays DRC and LVS
+       clean and moves no simulated figure, because the kit models have no
+       process gradient, so nothing in sign-off would hold the common centroid.
+     - high
+     - A command bench in the fw_core configuration measures the generated GDS,
+       with a row limiting each matched set's centroid offset, and the planted
+       layout fault is aimed at that row.
+     - Not covered yet (the drawn core is pending, with this rule in its entry).

@@ -1,0 +1,104 @@
+"""Wake-up settling measurement"""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import settling  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+VDD = 1.8
+STEP = 5e-9
+
+
+def write_record(path, windows, supply=100e-6, tail=None):
+    """A record with en high in each (start, end, response) window; response(t since start) is vref."""
+    lines = [" ".join(settling.COLUMNS)]
+    stop = windows[-1][1] + 1e-6
+    time = 0.0
+    while time <= stop:
+        enable, vref = 0.0, 0.0
+        for start, end, response in windows:
+            if start <= time < end:
+                enable, vref = VDD, response(time - start)
+        lines.append(f"{time:.9e} {enable:.6e} {vref:.9e} {-supply:.6e}")
+        time += STEP
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def exponential(final, tau, delay=0.0):
+    return lambda t: 0.0 if t < delay else final * (1 - math.exp(-(t - delay) / tau))
+
+
+def flat(level):
+    return lambda t: level
+
+
+def figures(path):
+    return dict(settling.figures(settling.read_record(path))) | {"vref_all": [v for n, v in settling.figures(settling.read_record(path)) if n == "vref_v"]}
+
+
+def test_known_settling_time(tmp_path):
+    print("settling: first-order wake-ups with known times")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 0.5e-6))])
+    result = figures(record)
+    assert result["wakeup_long_us"] == pytest.approx(math.log(1000), rel=0.01)
+    assert result["wakeup_short_us"] == pytest.approx(0.5 * math.log(1000), rel=0.01)
+    assert result["wakeup_us"] == pytest.approx(math.log(1000), rel=0.01)
+    assert result["vref_all"] == pytest.approx([1.2, 1.2], rel=1e-5)
+
+
+def test_worst_window_in_both_orders(tmp_path):
+    print("settling: the slower window wins wherever it stands")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 0.5e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))])
+    result = figures(record)
+    assert result["wakeup_us"] == pytest.approx(math.log(1000), rel=0.01)
+    assert result["wakeup_long_us"] == pytest.approx(0.5 * math.log(1000), rel=0.01)
+
+
+def test_time_counts_from_rising_edge(tmp_path):
+    print("settling: a delayed response is counted from en rising")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6, 2e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6, 2e-6))])
+    assert figures(record)["wakeup_us"] == pytest.approx(2 + math.log(1000), rel=0.01)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.58])
+def test_flat_second_window_fails(tmp_path, level):
+    print(f"settling: second window flat at {level} V must fail")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, flat(level))])
+    result = figures(record)
+    assert result["wakeup_us"] == settling.FAILED_US
+    assert result["vref_all"][1] == pytest.approx(level, abs=1e-9)
+
+
+def test_output_outside_window_fails(tmp_path):
+    print("settling: a settled output at 1.10 V must fail")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.1, 1e-6)), (47e-6, 72e-6, exponential(1.1, 1e-6))])
+    assert figures(record)["wakeup_us"] == settling.FAILED_US
+
+
+def test_supply_current_less_load(tmp_path):
+    print("settling: enabled current less the load's")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))], supply=100e-6)
+    assert figures(record)["idd_on_ua"] == pytest.approx(100 - 1.2 / 20e3 * 1e6, rel=1e-4)
+
+
+def test_one_window_fails(tmp_path):
+    print("settling: a record with one window must fail")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6))])
+    with pytest.raises(settling.RecordError):
+        settling.figures(settling.read_record(record))
+
+
+@pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
+def test_bad_record_fails(name):
+    print(f"settling: {name} must make the script fail")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), str(CASES / name)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "settling:" in done.stderr
+    assert "wakeup_us" not in done.stdout
