@@ -40,8 +40,8 @@ meas ac rejection_100hz find rejection at=100
 meas ac rejection_100khz find rejection at=100k
 
 * figures, or failing values where the loop does not regulate
-let psrr_100hz_db = regulating * rejection_100hz
-let psrr_100khz_db = regulating * rejection_100khz
+let psrr_100hz_db = op1.regulating * rejection_100hz
+let psrr_100khz_db = op1.regulating * rejection_100khz
 print psrr_100hz_db
 print psrr_100khz_db
 .endc

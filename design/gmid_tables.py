@@ -15,7 +15,7 @@ MODELS = {
     "nfet_01v8_lvt": "n",
     "pfet_01v8": "p",
 }
-LENGTHS = [0.15, 0.35, 0.5, 1, 2, 4, 8, 15]
+LENGTHS = [0.15, 0.35, 0.5, 1, 2, 4, 5, 8, 12, 15, 16, 17, 20]
 CORNERS = {"tt": ("tt", 27), "slow": ("ss", -40), "slow_hot": ("ss", 125), "fast": ("ff", 125)}
 WIDTH = 5.0
 VDS = 0.6

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each entry is a failure met while the first schematic was designed, with its cause
+and the fix that is now in the netlist.
+
+Bias generator (fw_bias)
+------------------------
+
+Start-up never let go
+  The first weak pull-up of the start-up sense had its gate on enb and outpulled
+  the sense device, so the sense node stayed at 0.53 V and the start-up still
+  carried 28 nA (2.8 % of the branch current) at tt. The pull-up is now gated from
+  ngate behind an en switch at L 15, carries 0.07 uA while the loop runs, and
+  releases at every corner.
+
+ib_su three times too high
+  A pfet_01v8 of W 0.42, L 2 gave 0.38 uA where 0.1 uA was meant, because of the
+  narrow-width effect that the gm/ID tables (taken at W 5) do not show. The device
+  was resized by simulation.
+
+ib_su swing disturbed the bias
+  When the core start-up released, the 1.6 V fall of ib_su coupled into pgate and
+  moved every bias current by 2.2 to 2.8 %, so the branch current left its 1 %
+  band again 1.2 to 2.7 us after en. A smaller device, a cascode and 0.3 to 0.8 pF
+  on pgate did not help. ib_su now comes from a mirror of its own (0.2 uA more
+  current), and the excursion is at most 0.64 %.
+
+Output buffer (fw_buffer)
+-------------------------
+
+Top current starved at slow
+  The NMOS sink that fed the pbias diode had only 0.09 to 0.12 V of VDS at slow,
+  so the top sources fell to 5.2 uA against an 8.2 uA tail and the folded branches
+  carried about 1 uA. The bias devices now run in weak inversion, the resistor drop
+  is smaller, and the top sources carry three times the diode leg.
+
+Mirror in triode at slow
+  The bottom mirror had 0.11 V of VDS against 0.16 V of VDsat, which cut the first
+  stage's gain to 52.7 dB. A longer level-shift resistor on ncas raised the gain to
+  62 dB or more at every corner.
+
+Slew short at slow with the real bias
+  The constant-gm bias falls to about 70 % at slow while the pair's gm holds, so
+  the slew rate was 2.4 to 2.6 V/us. A lower pair gm/ID (L 8) and Cc of about
+  1.3 pF restored 3.6 V/us or more, with the UGF at 3.9 to 5.8 MHz.
+
+Offset sigma too high
+  The bottom mirror at gm/ID 13 gave 1.5 to 1.6 mV of input-referred sigma. The
+  mirror now runs at W 4, L 8, and its lower pole, which cut the phase margin at
+  fast to 55 deg, is answered by a longer Rz (63 deg or more).
+
+Lengths outside the tables
+  Early lengths of 5, 5.5, 7 and 11.33 um had no gm/ID table, so the sizing could
+  not recompute them. Every length is now one that the tables hold.
+
+Loop bench port order
+  A first draft of the buffer loop bench swapped inm and out on the buffer, and
+  the loop gain read a flat -0.5. A check on a loop with a known return ratio
+  caught it.
