@@ -1,12 +1,14 @@
 # felrefwake build and sign-off
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 
-.PHONY: all sizing wakeup test check mismatch300 clean
+.PHONY: all sizing wakeup plots test check mismatch300 crossings clean
 
 all: sizing
 
@@ -20,6 +22,10 @@ wakeup: all
 	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
 	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, schematic, tt 1.8 V 27 C"
 
+plots: all
+	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr --corner tt,slow,fast --out build/plots/sim
+	$(PYTHON) benches/plot_datasheet.py build/plots/sim/spec doc/plots
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -31,7 +37,10 @@ check: test
 
 mismatch300: all
 	mkdir -p doc/runs
-	$(SIGNOFF) sim signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
+	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
+
+crossings:
+	$(PYTHON) design/crossings.py --record doc/runs/crossings.txt
 
 clean:
 	rm -rf build

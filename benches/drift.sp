@@ -12,10 +12,19 @@ xdut vdd 0 en vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 
-.dc temp -40 125 5
+* bench temperature as a voltage
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
 
 .control
-run
+
+* sweep temperature from the dc solution
+dc temp -40 125 5
+
+* write the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata drift.dat v(vref)
 
 * check regulation at every temperature
 let sense = abs(v(xdut.xcore.sa) - v(xdut.xcore.sb))
@@ -26,12 +35,25 @@ meas dc vref_mean avg v(vref)
 meas dc g2_min min v(xdut.g2)
 meas dc g2_max max v(xdut.g2)
 meas dc tail_min min v(xdut.tail)
-let regulating = (sense_worst_v lt 1e-3) and (vref_min gt 1.164) and (vref_max lt 1.236)
+
+* start the macro from zero at the bench temperature
+tran 20n 40u uic
+meas tran vref_started avg v(vref) from=38u to=40u
+let corner_temperature = v(temperature)[length(v(temperature)) - 1]
+
+* read the sweep at the bench temperature
+setplot dc1
+meas dc vref_swept find v(vref) at=$&tran1.corner_temperature
+
+* The sweep must agree with the started transient, because a dc sweep can follow a false solution with sa equal to sb.
+let sweep_error_v = abs(vref_swept - tran1.vref_started)
+let regulating = (sense_worst_v lt 1e-3) and (vref_min gt 1.164) and (vref_max lt 1.236) and (sweep_error_v lt 1e-3)
 
 * box method, or a failing value where the loop does not regulate
 let box = (vref_max - vref_min) / vref_mean / 165 * 1e6
 let drift_ppm = regulating * box + (1 - regulating) * 1000
 print sense_worst_v
+print sweep_error_v
 print box
 print drift_ppm
 .endc

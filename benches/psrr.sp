@@ -36,6 +36,9 @@ let regulating = (abs(sa_op - sb_op) lt 1e-3) and (vref_op gt 1.164) and (vref_o
 
 ac dec 20 10 10meg
 let rejection = -db(v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 meas ac rejection_100hz find rejection at=100
 meas ac rejection_100khz find rejection at=100k
 

@@ -57,7 +57,9 @@ pending list (``signoff/pending``).
      - medium
      - The sleep bench wakes, runs 40 us, sleeps 50 us, then repeats the aborted
        wake-ups.
-     - sleep bench. The planted start-up clamp fault is not covered yet.
+     - sleep bench. The planted start-up fault is not covered yet: with the gate
+       clamp alone left out, the en-gated series NMOS still blocks the fight, so
+       the fault must be redefined.
    * - DR6
      - No block bench measured bias start-up or start-up release, so the model
        would either read the wakeup bench or miss by about 40 %.
@@ -71,21 +73,23 @@ pending list (``signoff/pending``).
      - medium
      - The ramp benches print the start-up's own current and print ibias as a
        failing value above 1 % of the branch current.
-     - ramp_fast and ramp_slow. The planted copy with the release sense tied off
-       is not covered yet.
+     - ramp_fast and ramp_slow; the planted fault ``bias_release_tied_off`` fails
+       bias_start_fast.
    * - DR8
      - The mismatch budget left out the sense taps, so a 30-sample sigma could
        exceed 8 mV on up to 8 % of seeds.
      - medium
      - Tap segments of 2 by 2 units, taps in the budget (printed by the sizing
        script), and a 300-sample make target.
-     - mismatch row (30 samples at tt); ``make mismatch300``.
+     - mismatch row (30 samples at tt, 5.17 mV); ``make mismatch300`` (4.80 mV);
+       the sizing script's budget (4.7 mV).
    * - DR9
      - The planted faults could not fail their rows.
      - medium
      - PNP group of 7 aimed at vref_typ; missing start-up gate clamp aimed at
        sleep_current.
-     - Not covered yet (the faults are pending).
+     - The planted fault ``pnp_group_of_seven`` fails vref_typ (1.165 V at tt).
+       The start-up fault aimed at sleep_current is not covered yet.
    * - DR10
      - A divider set from a hand-calculated vtop gave 1.2086 V at typical.
      - low
@@ -120,8 +124,10 @@ pending list (``signoff/pending``).
      - reltol=1e-4 in the configuration, a regulation guard (sense nodes within
        1 mV, vref within 1.164 to 1.236 V) in every bench that rests on an
        operating point, and a wide-swing cascode mirror in the buffer.
-     - drift at every corner; buffer_loop at slow. A planted crushed operating
-       point is not covered yet.
+     - drift at every corner; buffer_loop at slow; the planted fault
+       ``pair_drains_swapped`` latches the loop (vref 1.75 V) and must fail
+       psrr_100hz through the guard. The drift bench also compares its sweep with
+       a transient start.
    * - R2-1
      - An off-centre core (Q1 swapped with a neighbouring Q2) stays DRC and LVS
        clean and moves no simulated figure, because the kit models have no

@@ -26,6 +26,56 @@ ib_su swing disturbed the bias
   on pgate did not help. ib_su now comes from a mirror of its own (0.2 uA more
   current), and the excursion is at most 0.64 %.
 
+Bandgap loop (fw_core, fw_erramp, fw_startup)
+---------------------------------------------
+
+pbias too slow after power-down
+  Source units of W 6, L 12 put about 4 pF on pbias, which took 2.5 us to slew
+  back from vdd, so g2 stayed low and vtop sat at vdd for 6 us. The sources are
+  now smaller units, and 2 uA flows into two diode units.
+
+vtop ran to vdd after start-up
+  The g2 pull-down (about 12 uA) outpulled the amplifier's first stage (about
+  3 uA) and released late. An en-gated long device in series now limits the
+  pull-down to about 3 uA at tt.
+
+Start-up released too late
+  A stack of four W 1, L 20 sense devices was slow on 0.1 uA because of its channel
+  charge, so the start-up let go only near vtop = 1.2 V. Two W 0.5, L 17 devices
+  release at 0.80 to 0.85 V at every corner and crossing.
+
+Operating point failed at ss, -40 C
+  An nfet_01v8 of W 0.42, L 20 whose drain can float has no working model at ss
+  ("Pclm is not positive", hidden only by ng_nomodcheck), and every slow run of the
+  whole macro returned nan. The device is now W 0.5.
+
+Offset too high
+  The first amplifier had 0.59 mV of input offset sigma, so vbg sigma was 7.9 mV.
+  The pair went from 600 to 1200 um2 a side, and the PMOS sources and NMOS mirror
+  were enlarged (0.33 mV input-referred in the sizing budget).
+
+Phase margin lost to the larger pair
+  The larger pair lowered the sense-tap pole, and the margin fell to 51 deg at
+  fast. Rz of 151 kOhm with a retuned Cc restored 62 deg or more.
+
+g2 step at release
+  When the start-up lets go, the ramp current through Rz stops and g2 jumps by
+  I times Rz. Rz is a compromise between phase margin and wake-up time.
+
+Mirror degeneration reverted
+  Degenerating the bottom mirror slowed start-up at ss, 1.62 V, 125 C to 4.6 us
+  and let the temperature sweep at ss land on a false point with vbg 30 mV low and
+  sa equal to sb. The degeneration was taken out.
+
+Temperature sweep on a false point
+  With the temperature sweep run after a transient, the sweep at -40 C landed on a
+  point with vtop at vdd, g2 at 0 V and the Q2 group showing 1 uA of base current at
+  0.37 V, which is not a physical state of the PNPs. An operating point at the same
+  temperature and every transient find the regulated state. The drift bench now
+  sweeps first and fails its figure unless the sweep agrees within 1 mV with vref
+  after a transient start at the bench temperature, besides the sense-node and
+  output guards.
+
 Output buffer (fw_buffer)
 -------------------------
 
