@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 
-.PHONY: all sizing wakeup plots test check mismatch300 crossings clean
+.PHONY: all sizing wakeup plots test check record mismatch300 crossings clean
 
 all: sizing
 
@@ -34,6 +34,12 @@ check: test
 		echo "make: signoff run $$config"; \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
+
+record: all
+	mkdir -p doc/runs
+	{ echo "Sign-off run recorded by make record: signoff run -v signoff/felrefwake.toml, then each row's value at each corner"; \
+	  $(SIGNOFF) run -v -j $(JOBS) signoff/felrefwake.toml; \
+	  echo; cat build/signoff/felrefwake/spec/values.csv; } > doc/runs/signoff.txt
 
 mismatch300: all
 	mkdir -p doc/runs

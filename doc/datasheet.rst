@@ -67,8 +67,8 @@ datasheet:
 Electrical characteristics
 --------------------------
 
-Source: schematic. Run: the sign-off run of ``make check`` recorded in
-``doc/runs/signoff.txt`` (``signoff run signoff/felrefwake.toml``). The power-down
+Source: schematic. Run: ``make record``, which runs ``signoff run
+signoff/felrefwake.toml`` as ``make check`` does and writes ``doc/runs/signoff.txt``. The power-down
 current is taken at 125 C at every corner.
 
 .. list-table::
@@ -133,7 +133,7 @@ Output mismatch, before trim, at tt and 27 C (source: schematic):
    * - Run
      - Samples
      - Sigma (mV)
-   * - sign-off run of ``make check``
+   * - ``make record``
      - 30
      - 5.17
    * - ``make mismatch300``, recorded in ``doc/runs/mismatch_300.txt``

@@ -31,8 +31,8 @@ every high-impedance node, so each wake-up starts from the same state.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads, no
-layout yet), made by the sign-off run of `make check` on this tree and recorded in
-`doc/runs/signoff.txt`. Corners are tt (1.8 V, 27 C), slow (ss, resistors and
+layout yet), made by `make record`, which runs the same `signoff run` as
+`make check` on this tree and writes `doc/runs/signoff.txt`. Corners are tt (1.8 V, 27 C), slow (ss, resistors and
 capacitors high, 1.62 V, -40 C) and fast (ff, resistors and capacitors low, 1.98 V,
 125 C). The power-down row is held at 125 C at every corner.
 
@@ -76,9 +76,11 @@ pending list, `signoff/pending`, which CI prints. Today the model row and the pa
 that are not built yet (the drawn core, the model and its block benches, two
 planted faults, the corner crossings, the datasheet's model figures) stand there.
 
-Other targets: `make plots` renews the datasheet's curves in `doc/plots/`,
-`make mismatch300` renews the 300-sample mismatch record, and `make crossings` runs
-the corner crossings outside CI.
+Other targets: `make record` renews the sign-off record in `doc/runs/signoff.txt`,
+`make plots` the datasheet's curves in `doc/plots/`, `make mismatch300` the
+300-sample mismatch record, and `make crossings` the corner crossings, which run
+outside CI. Every file in `doc/runs/` and `doc/plots/` is written by one of these
+targets.
 
 ## Layout of the repository
 
