@@ -39,6 +39,24 @@ def save(figure, path, note):
     print(f"plot_datasheet: wrote {path}")
 
 
+def curves(runs, bench, x_name, y_name, path, note, labels, logarithmic):
+    """One curve a corner from each corner's wrdata file of a bench."""
+    figure, axis = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    for corner, label in CORNERS.items():
+        data = columns(runs / f"{bench}/{corner}/{bench}.dat")
+        # Drop the corner's temperature where the bench sweeps it
+        if x_name == "temp-sweep":
+            label = label.rsplit(", ", 1)[0]
+        (axis.semilogx if logarithmic else axis.plot)(data[x_name], data[y_name], label=label, linewidth=0.9)
+    x_label, y_label, title = labels
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    save(figure, path, note)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the spec folder of a signoff sim of wakeup, drift and psrr")
@@ -65,29 +83,11 @@ def main():
     axis.grid(alpha=0.3)
     save(figure, out / "wakeup.png", note)
 
-    # Plot vref against temperature
-    figure, axis = plt.subplots(figsize=(5.6, 3.4), dpi=100)
-    for corner, label in CORNERS.items():
-        data = columns(runs / f"drift/{corner}/drift.dat")
-        axis.plot(data["temp-sweep"], data["v(vref)"], label=label.split(", ")[0] + ", " + label.split(", ")[1], linewidth=0.9)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("vref (V)")
-    axis.set_title("Output against temperature", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    save(figure, out / "drift.png", note)
-
-    # Plot supply rejection against frequency
-    figure, axis = plt.subplots(figsize=(5.6, 3.4), dpi=100)
-    for corner, label in CORNERS.items():
-        data = columns(runs / f"psrr/{corner}/psrr.dat")
-        axis.semilogx(data["frequency"], data["rejection"], label=label, linewidth=0.9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("Supply rejection at vref", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3, which="both")
-    save(figure, out / "psrr.png", note)
+    # Plot vref against temperature and supply rejection against frequency
+    curves(runs, "drift", "temp-sweep", "v(vref)", out / "drift.png", note,
+           ("temperature (C)", "vref (V)", "Output against temperature"), logarithmic=False)
+    curves(runs, "psrr", "frequency", "rejection", out / "psrr.png", note,
+           ("frequency (Hz)", "supply rejection (dB)", "Supply rejection at vref"), logarithmic=True)
 
 
 if __name__ == "__main__":
