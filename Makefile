@@ -38,8 +38,8 @@ check: test
 record: all
 	mkdir -p doc/runs
 	{ echo "Sign-off run recorded by make record: signoff run -v signoff/felrefwake.toml, then each row's value at each corner"; \
-	  $(SIGNOFF) run -v -j $(JOBS) signoff/felrefwake.toml; \
-	  echo; cat build/signoff/felrefwake/spec/values.csv; } > doc/runs/signoff.txt
+	  $(SIGNOFF) run -v -j $(JOBS) signoff/felrefwake.toml; status=$$?; \
+	  echo; cat build/signoff/felrefwake/spec/values.csv; exit $$status; } > doc/runs/signoff.txt
 
 mismatch300: all
 	mkdir -p doc/runs

@@ -17,18 +17,10 @@ CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow": "ss, 1.62 V, -40 C", "fast": "ff, 1.
 
 def columns(path):
     """Named columns of a wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        sys.exit(f"plot_datasheet: {path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    names = lines[0]
     try:
-        rows = [[float(word) for word in line] for line in lines[1:]]
-    except ValueError as error:
-        sys.exit(f"plot_datasheet: {path}: {error}")
-    if len(rows) < 2:
-        sys.exit(f"plot_datasheet: {path} holds no curve")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+        return settling.read_columns(path)
+    except settling.RecordError as error:
+        sys.exit(f"plot_datasheet: {error}")
 
 
 def save(figure, path, note):

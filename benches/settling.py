@@ -19,25 +19,33 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, minimum_rows=2):
+    """Named columns (lower case) of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.exists():
         raise RecordError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or [name.lower() for name in lines[0][:len(COLUMNS)]] != COLUMNS:
-        raise RecordError(f"{path}: header does not begin with {' '.join(COLUMNS)}")
+    if not lines:
+        raise RecordError(f"{path} is empty")
     names = [name.lower() for name in lines[0]]
     try:
         rows = [[float(word) for word in line] for line in lines[1:]]
     except ValueError as error:
         raise RecordError(f"{path}: unreadable number ({error})") from None
-    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
+    if len(rows) < minimum_rows or any(len(row) != len(names) for row in rows):
         raise RecordError(f"{path}: {len(rows)} rows, or a row with missing columns")
-    times = [row[0] for row in rows]
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def read_record(path):
+    """Columns of the wakeup bench's record, which begins with time, en, vref and the supply current."""
+    record = read_columns(path, minimum_rows=10)
+    if list(record)[:len(COLUMNS)] != COLUMNS:
+        raise RecordError(f"{path}: header does not begin with {' '.join(COLUMNS)}")
+    times = record["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise RecordError(f"{path}: time does not increase")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    return record
 
 
 def crossings(times, values, level, rising):

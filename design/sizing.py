@@ -326,12 +326,12 @@ def window(points):
     """Tail and pair headroom at ss, 1.62 V, from the core's sense common mode and the tables."""
     rows = []
     width, length, _ = pair_size()
+    tail_model, tail_width, tail_length = drawn_size(*TAIL)
+    tail_devices = sum(1 for name in netlist_devices(ROOT / "spice/fw_erramp.spice") if name.startswith("xmt"))
     for temperature, corner in ((-40, "slow"), (125, "slow_hot")):
         sense = [point for point in points["ss"] if point[0] == temperature][0][3]
         vgs, _ = gmid.at_density("nfet_01v8_lvt", length, TAIL_CURRENT / 2 / width, corner)
         tail_vds = sense - vgs
-        tail_model, tail_width, tail_length = drawn_size(*TAIL)
-        tail_devices = sum(1 for name in netlist_devices(ROOT / "spice/fw_erramp.spice") if name.startswith("xmt"))
         _, tail_gm_id = gmid.at_density(tail_model, tail_length, TAIL_CURRENT / tail_devices / tail_width, corner)
         saturation = max(2 / tail_gm_id, 4 * thermal_voltage(temperature))
         pair_vds = LOW_SUPPLY - FOLDED_DROP - tail_vds

@@ -40,7 +40,8 @@ def flat(level):
 
 
 def figures(path):
-    return dict(settling.figures(settling.read_record(path))) | {"vref_all": [v for n, v in settling.figures(settling.read_record(path)) if n == "vref_v"]}
+    printed = settling.figures(settling.read_record(path))
+    return dict(printed) | {"vref_all": [value for name, value in printed if name == "vref_v"]}
 
 
 def test_known_settling_time(tmp_path):
