@@ -6,6 +6,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
+CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 
 .PHONY: all sizing wakeup plots test check record mismatch300 crossings clean
@@ -18,8 +20,10 @@ build/gmid/gmid.csv: design/gmid_tables.py
 sizing: build/gmid/gmid.csv
 	$(PYTHON) design/sizing.py
 
-wakeup: all
+# The wake-up needs no design tables, so a fresh clone runs it in seconds
+wakeup:
 	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
+	mkdir -p build/plots
 	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, schematic, tt 1.8 V 27 C"
 
 plots: all
@@ -45,8 +49,15 @@ mismatch300: all
 	mkdir -p doc/runs
 	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
 
+# Run every crossing corner in turn, keeping misses in the record
 crossings:
-	$(PYTHON) design/crossings.py --record doc/runs/crossings.txt
+	mkdir -p doc/runs
+	{ echo "Corner crossings recorded by make crossings: signoff sim design/crossings.toml at each crossing corner"; \
+	  status=0; \
+	  for corner in $(CROSSINGS); do \
+		echo; echo "crossing $$corner"; \
+		$(SIGNOFF) sim -j $(JOBS) design/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || status=1; \
+	  done; exit $$status; } | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build

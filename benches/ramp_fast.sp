@@ -11,30 +11,66 @@ xdut vdd 0 en vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 
-.save v(vdd) v(vref) v(xdut.vbg) v(xdut.vtop) v(xdut.xbias.rtop) v(xdut.xbias.rstart)
+* copy both resistor voltages onto kit replicas, so the ammeters read the true current at the corner
+ebias bias_copy 0 xdut.xbias.rtop 0 1
+vbias_meter bias_copy bias_replica 0
+xrbias_replica bias_replica 0 0 sky130_fd_pr__res_high_po_0p69 l=119.00
+estart start_copy 0 xdut.xbias.rstart 0 1
+vstart_meter start_copy start_replica 0
+xrstart_replica start_replica 0 0 sky130_fd_pr__res_high_po_0p69 l=42.00
+
+.save v(vdd) v(vref) v(xdut.vbg) v(xdut.vtop) i(vbias_meter) i(vstart_meter)
+* Integrate with gear, because trapezoidal integration rings from step to step in the bias loop at -40 C.
+.options method=gear
 .tran 5n 40u 0 20n
 
 .control
 run
-let last = length(time) - 1
+let tend = time[length(time) - 1]
+let tfrom = tend - 2u
 
-* take both currents from their resistors at the typical 56.57 and 20.31 kOhm
-let ibias = v(xdut.xbias.rtop)[last] / 56.57e3
-let startup = v(xdut.xbias.rstart)[last] / 20.31e3
-let startup_na = startup * 1e9
-let startup_pct = 100 * startup / ibias
-print startup_na
-print startup_pct
+* average the last 2 us
+meas tran ibias_mean avg i(vbias_meter) from=$&tfrom to=$&tend
+meas tran ibias_top max i(vbias_meter) from=$&tfrom to=$&tend
+meas tran ibias_bottom min i(vbias_meter) from=$&tfrom to=$&tend
+meas tran startup_mean avg i(vstart_meter) from=$&tfrom to=$&tend
+meas tran vbg_mean avg v(xdut.vbg) from=$&tfrom to=$&tend
+meas tran vbg_top max v(xdut.vbg) from=$&tfrom to=$&tend
+meas tran vbg_bottom min v(xdut.vbg) from=$&tfrom to=$&tend
+meas tran vref_v avg v(vref) from=$&tfrom to=$&tend
 
-* fail the bias figure while the start-up still injects
-let released = startup_pct lt 1
-let ibias_ua = released * ibias * 1e6
+* follow vbg from its first entry into the window once the supply is up
+meas tran entry when v(xdut.vbg)=1.164 rise=1
+let ramp_end = 1u
+let watch = entry
+if ramp_end gt entry
+  let watch = ramp_end
+end
+meas tran vbg_lowest min v(xdut.vbg) from=$&watch to=$&tend
+meas tran vbg_highest max v(xdut.vbg) from=$&watch to=$&tend
+
+let startup_na = startup_mean * 1e9
+let startup_pct = 100 * startup_mean / ibias_mean
+let ibias_ripple_pct = 100 * (ibias_top - ibias_bottom) / ibias_mean
+let vbg_ripple_mv = 1000 * (vbg_top - vbg_bottom)
+print startup_na startup_pct ibias_ripple_pct vbg_ripple_mv vbg_lowest vbg_highest
+
+* fail the bias figure while the start-up injects or the current still moves
+let bias_settled = (startup_pct lt 1) and (ibias_ripple_pct lt 1)
+let ibias_ua = bias_settled * ibias_mean * 1e6
 print ibias_ua
 
-* read the core and the output at the end
-let vbg_v = v(xdut.vbg)[last]
-let vref_v = v(vref)[last]
-print vbg_v
-print vref_v
+* fail the core figure on ripple, or print the extreme that left the window after entry
+let vbg_v = vbg_mean
+if vbg_ripple_mv ge 1
+  let vbg_v = 0
+end
+if vbg_highest gt 1.236
+  let vbg_v = vbg_highest
+end
+if vbg_lowest lt 1.164
+  let vbg_v = vbg_lowest
+end
+print vbg_v vref_v
 .endc
 .end
