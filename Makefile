@@ -10,9 +10,18 @@ CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
 CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 
-.PHONY: all sizing wakeup plots test check record mismatch300 crossings clean
+.PHONY: all sizing gds layout_plot wakeup plots test check record mismatch300 crossings clean
 
-all: sizing
+all: sizing gds
+
+gds: build/gds/fw_core.gds
+
+build/gds/fw_core.gds: layout/fw_core_layout.py spice/gen_fw_core.py
+	$(PYTHON) layout/fw_core_layout.py
+
+layout_plot: build/gds/fw_core.gds
+	mkdir -p doc/plots
+	$(PYTHON) layout/plot_layout.py build/gds/fw_core.gds doc/plots/fw_core_layout.png
 
 build/gmid/gmid.csv: design/gmid_tables.py
 	$(PYTHON) design/gmid_tables.py --jobs $(JOBS)

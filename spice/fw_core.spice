@@ -151,85 +151,4 @@ xmpa_4 d1 sa tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.40 as=17.40 pd=
 xmpb_4 d2 sb tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.40 as=17.40 pd=120.58 ps=120.58 ; gm/ID 26.2 at 0.486 uA a finger, WL 1200 a side for offset
 xmpd_2r tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=5 ad=17.40 as=17.40 pd=120.58 ps=120.58 ; dummy
 
-* wire loads
-cw_sa sa vss 5f ; estimated wire load
-cw_sb sb vss 5f ; estimated wire load
-cw_qa qa vss 5f ; estimated wire load
-cw_qb qb vss 5f ; estimated wire load
-cw_rb rb vss 5f ; estimated wire load
-cw_a1 a1 vss 2f ; estimated wire load
-cw_a2 a2 vss 2f ; estimated wire load
-cw_a3 a3 vss 2f ; estimated wire load
-cw_a4 a4 vss 2f ; estimated wire load
-cw_a5 a5 vss 2f ; estimated wire load
-cw_a6 a6 vss 2f ; estimated wire load
-cw_a7 a7 vss 2f ; estimated wire load
-cw_a8 a8 vss 2f ; estimated wire load
-cw_a9 a9 vss 2f ; estimated wire load
-cw_a10 a10 vss 2f ; estimated wire load
-cw_a11 a11 vss 2f ; estimated wire load
-cw_a12 a12 vss 2f ; estimated wire load
-cw_a13 a13 vss 2f ; estimated wire load
-cw_a14 a14 vss 2f ; estimated wire load
-cw_a15 a15 vss 2f ; estimated wire load
-cw_a16 a16 vss 2f ; estimated wire load
-cw_am am vss 2f ; estimated wire load
-cw_ta1 ta1 vss 2f ; estimated wire load
-cw_ta2 ta2 vss 2f ; estimated wire load
-cw_ta3 ta3 vss 2f ; estimated wire load
-cw_b1 b1 vss 2f ; estimated wire load
-cw_b2 b2 vss 2f ; estimated wire load
-cw_b3 b3 vss 2f ; estimated wire load
-cw_b4 b4 vss 2f ; estimated wire load
-cw_b5 b5 vss 2f ; estimated wire load
-cw_b6 b6 vss 2f ; estimated wire load
-cw_b7 b7 vss 2f ; estimated wire load
-cw_b8 b8 vss 2f ; estimated wire load
-cw_b9 b9 vss 2f ; estimated wire load
-cw_b10 b10 vss 2f ; estimated wire load
-cw_b11 b11 vss 2f ; estimated wire load
-cw_b12 b12 vss 2f ; estimated wire load
-cw_b13 b13 vss 2f ; estimated wire load
-cw_b14 b14 vss 2f ; estimated wire load
-cw_b15 b15 vss 2f ; estimated wire load
-cw_b16 b16 vss 2f ; estimated wire load
-cw_bm bm vss 2f ; estimated wire load
-cw_tb1 tb1 vss 2f ; estimated wire load
-cw_tb2 tb2 vss 2f ; estimated wire load
-cw_tb3 tb3 vss 2f ; estimated wire load
-cw_r1m1 r1m1 vss 2f ; estimated wire load
-cw_dv1 dv1 vss 2f ; estimated wire load
-cw_dv2 dv2 vss 2f ; estimated wire load
-cw_dv3 dv3 vss 2f ; estimated wire load
-cw_dv4 dv4 vss 2f ; estimated wire load
-cw_dv5 dv5 vss 2f ; estimated wire load
-cw_dv6 dv6 vss 2f ; estimated wire load
-cw_dv7 dv7 vss 2f ; estimated wire load
-cw_dv8 dv8 vss 2f ; estimated wire load
-cw_dv9 dv9 vss 2f ; estimated wire load
-cw_dv10 dv10 vss 2f ; estimated wire load
-cw_dv11 dv11 vss 2f ; estimated wire load
-cw_dv12 dv12 vss 2f ; estimated wire load
-cw_dv13 dv13 vss 2f ; estimated wire load
-cw_dv14 dv14 vss 2f ; estimated wire load
-cw_dv15 dv15 vss 2f ; estimated wire load
-cw_dv16 dv16 vss 2f ; estimated wire load
-cw_dv17 dv17 vss 2f ; estimated wire load
-cw_dv18 dv18 vss 2f ; estimated wire load
-cw_dv19 dv19 vss 2f ; estimated wire load
-cw_dv20 dv20 vss 2f ; estimated wire load
-cw_dv21 dv21 vss 2f ; estimated wire load
-cw_dv22 dv22 vss 2f ; estimated wire load
-cw_dv23 dv23 vss 2f ; estimated wire load
-cw_dv24 dv24 vss 2f ; estimated wire load
-cw_dv25 dv25 vss 2f ; estimated wire load
-cw_dv26 dv26 vss 2f ; estimated wire load
-cw_dv27 dv27 vss 2f ; estimated wire load
-cw_dv28 dv28 vss 2f ; estimated wire load
-cw_dv29 dv29 vss 2f ; estimated wire load
-cw_dv30 dv30 vss 2f ; estimated wire load
-cw_dv31 dv31 vss 2f ; estimated wire load
-cw_dv32 dv32 vss 2f ; estimated wire load
-cw_dv33 dv33 vss 2f ; estimated wire load
-
 .ends fw_core

@@ -10,14 +10,13 @@ PAIR_ROWS = ["ABBA", "BAAB"]
 
 
 def netlist():
-    lines, loads = [], []
+    lines = []
 
     def segment(name, start, end, reason):
         lines.append(f"x{name} {start} {end} vss {UNIT} ; {reason}")
 
     def chain(prefix, start, end, count, reason, node):
         nodes = [start] + [f"{node}{index}" for index in range(1, count)] + [end]
-        loads.extend(nodes[1:-1])
         for index in range(count):
             segment(f"{prefix}_{index + 1}", nodes[index], nodes[index + 1], reason)
 
@@ -35,10 +34,8 @@ def netlist():
         chain(f"r2{leg}", "vtop", f"{leg}m", 17, "unit segment", leg)
         segment(f"r2{leg}_p1", f"{leg}m", f"s{leg}", "half unit, two in parallel")
         segment(f"r2{leg}_p2", f"{leg}m", f"s{leg}", "half unit, two in parallel")
-        loads.append(f"{leg}m")
         lines += ["", f"* leg {leg.upper()} sense tap"]
         nodes = [f"s{leg}", f"t{leg}1", f"t{leg}2", f"t{leg}3", bottom]
-        loads.extend(nodes[1:4])
         for index in range(4):
             for side in "ab":
                 segment(f"t{leg}_{index + 1}{side}", nodes[index], nodes[index + 1], "tap, 4 series by 2 parallel")
@@ -69,11 +66,8 @@ def netlist():
         lines.append(f"xmpd_{row_index + 1}r tail vss tail vss {LVT} {geometry} ; dummy")
     lines.append("")
 
-    # Write the estimated wire loads
-    lines.append("* wire loads")
-    lines += [f"cw_{node} {node} vss 5f ; estimated wire load" for node in ["sa", "sb", "qa", "qb", "rb"]]
-    lines += [f"cw_{node} {node} vss 2f ; estimated wire load" for node in loads]
-    lines += ["", ".ends fw_core"]
+    # The drawn cell has no estimated wire loads, extraction gives them
+    lines.append(".ends fw_core")
     return "\n".join(lines) + "\n"
 
 
