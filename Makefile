@@ -30,7 +30,7 @@ sizing: build/gmid/gmid.csv
 	$(PYTHON) design/sizing.py
 
 # The wake-up needs no design tables, so a fresh clone runs it in seconds
-wakeup:
+wakeup: gds
 	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
 	mkdir -p build/plots
 	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, schematic, tt 1.8 V 27 C"

@@ -41,7 +41,9 @@ meas tran vbg_bottom min v(xdut.vbg) from=$&tfrom to=$&tend
 meas tran vref_v avg v(vref) from=$&tfrom to=$&tend
 
 * follow vbg from its first entry into the window once the supply is up
+* Start 10 ns after the crossing, because the crossing sample itself sits on the limit.
 meas tran entry when v(xdut.vbg)=1.164 rise=1
+let entry = entry + 10n
 let ramp_end = 1m
 let watch = entry
 if ramp_end gt entry

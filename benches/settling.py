@@ -89,6 +89,14 @@ def mean(times, values, start, end):
     return area / span
 
 
+def peak(times, values, start, end):
+    """Highest sample of values between start and end."""
+    inside = [value for time, value in zip(times, values) if start <= time <= end]
+    if not inside:
+        raise RecordError(f"no samples between {start:g} and {end:g} s")
+    return max(inside)
+
+
 def settling_time(times, values, start, end, final, band=BAND):
     """Time from start until values stay within band of final up to end; None if they never do."""
     low, high = final * (1 - band), final * (1 + band)
@@ -124,6 +132,9 @@ def figures(record):
     good = good and all(time is not None for time in settled)
     worst = max(settled) * 1e6 if good else FAILED_US
 
+    # Take the highest vref of each window from en rising
+    peaks = [peak(times, vref, start, end) for start, end in spans]
+
     start, end = spans[0]
     current = -mean(times, supply, end - FINAL_SPAN, end) - final / LOAD_OHMS
     result = [("wakeup_long_us", FAILED_US if settled[0] is None else settled[0] * 1e6),
@@ -131,15 +142,38 @@ def figures(record):
               ("wakeup_us", worst)]
     result += [("vref_v", value) for value in ends]
     result.append(("idd_on_ua", current * 1e6))
+    result += [("vref_peak_long_v", peaks[0]), ("vref_peak_short_v", peaks[1]), ("vref_peak_v", max(peaks))]
     return result
+
+
+def shift(record):
+    """Change of settling time and final vref from the first wake-up to the second, each settled against its own end."""
+    times, vref = record["time"], record["v(vref)"]
+    spans = [(start, end - GUARD) for start, end in windows(record)]
+    if len(spans) != 2:
+        raise RecordError(f"{len(spans)} enabled windows, the long-sleep record needs exactly two")
+    ends = [mean(times, vref, end - FINAL_SPAN, end) for _, end in spans]
+    settled = [settling_time(times, vref, start, end, final) for (start, end), final in zip(spans, ends)]
+
+    # Print a failing shift unless both wake-ups settle inside the output window
+    good = all(VREF_LOW <= value <= VREF_HIGH for value in ends) and all(time is not None for time in settled)
+    moved = (settled[1] - settled[0]) * 1e6 if good else FAILED_US
+    return [("long_sleep_first_us", FAILED_US if settled[0] is None else settled[0] * 1e6),
+            ("long_sleep_second_us", FAILED_US if settled[1] is None else settled[1] * 1e6),
+            ("long_sleep_shift_us", moved),
+            ("long_sleep_vref_delta_mv", (ends[1] - ends[0]) * 1e3)]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?", default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat")
+    parser.add_argument("record", nargs="?", help="the record, by default wakeup.dat (long_sleep.dat with --shift) in $SIGNOFF_DIR")
+    parser.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
     arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    record = arguments.record or folder / ("long_sleep.dat" if arguments.shift else "wakeup.dat")
+    measure = shift if arguments.shift else figures
     try:
-        for name, value in figures(read_record(arguments.record)):
+        for name, value in measure(read_record(record)):
             print(f"{name} = {value:.6g}")
     except RecordError as error:
         sys.exit(f"settling: {error}")

@@ -53,6 +53,7 @@ xcln ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=
 xclsp sugate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sugate to vdd
 xclsn sufeed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sufeed to vss
 xcls sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sense to vss so the kick cannot act
+xclpu pullup enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, pullup to vss, never to vdd, which would open a path through xpu
 
 * add wire loads
 cwpgate pgate vss 10f ; estimated wire load

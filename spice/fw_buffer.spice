@@ -16,16 +16,16 @@ XM1 fold_a inp tail vss sky130_fd_pr__nfet_01v8 w=9.50 l=8.00 ad=2.755 as=2.755 
 XM2 fold_b inm tail vss sky130_fd_pr__nfet_01v8 w=9.50 l=8.00 ad=2.755 as=2.755 pd=19.58 ps=19.58 ; gm/ID 11.52 at 3.94 uA, WL 76 for offset
 
 * folded cascode
-XM3 fold_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48.00 l=8.00 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; gm/ID 8.83 at 8.91 uA, large for offset
-XM4 fold_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48.00 l=8.00 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; gm/ID 8.83 at 8.91 uA, large for offset
-XM5 gate2 pcas fold_a vdd sky130_fd_pr__pfet_01v8 w=6.00 l=1.00 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode, gm/ID 11.25 at 4.96 uA
-XM6 mirror pcas fold_b vdd sky130_fd_pr__pfet_01v8 w=6.00 l=1.00 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; cascode, gm/ID 11.25 at 4.96 uA
+XM3 fold_a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56.00 l=8.00 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; gm/ID 8.83 at 10.4 uA, 1.3 times the tail so a steered pair never starves its cascode
+XM4 fold_b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=56.00 l=8.00 ad=16.24 as=16.24 pd=112.58 ps=112.58 ; gm/ID 8.83 at 10.4 uA, large for offset
+XM5 gate2 pcas fold_a vdd sky130_fd_pr__pfet_01v8 w=12.00 l=1.00 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode, gm/ID 12.85 at 6.45 uA, wide so XM3 keeps 66 mV over VDsat at slow
+XM6 mirror pcas fold_b vdd sky130_fd_pr__pfet_01v8 w=12.00 l=1.00 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; cascode, gm/ID 12.85 at 6.45 uA
 
 * wide-swing mirror
-XM7 mirror ncas sink_b vss sky130_fd_pr__nfet_01v8 w=4.00 l=1.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gm/ID 15.89 at 4.97 uA
-XM8 gate2 ncas sink_a vss sky130_fd_pr__nfet_01v8 w=4.00 l=1.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gm/ID 15.89 at 4.97 uA
-XM9 sink_b mirror vss vss sky130_fd_pr__nfet_01v8 w=4.00 l=8.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 6.67 at 4.97 uA, low gm/ID for offset
-XM10 sink_a mirror vss vss sky130_fd_pr__nfet_01v8 w=4.00 l=8.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 6.67 at 4.97 uA, low gm/ID for offset
+XM7 mirror ncas sink_b vss sky130_fd_pr__nfet_01v8 w=4.00 l=1.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gm/ID 14.72 at 6.45 uA
+XM8 gate2 ncas sink_a vss sky130_fd_pr__nfet_01v8 w=4.00 l=1.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gm/ID 14.72 at 6.45 uA
+XM9 sink_b mirror vss vss sky130_fd_pr__nfet_01v8 w=6.00 l=8.00 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/ID 7.22 at 6.45 uA, low gm/ID for offset, W 6 keeps VDsat under the 0.3 V from XRB2
+XM10 sink_a mirror vss vss sky130_fd_pr__nfet_01v8 w=6.00 l=8.00 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; gm/ID 7.22 at 6.45 uA, low gm/ID for offset
 
 * output stage
 XM11 out gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=60.00 l=0.50 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; gm/ID 12.78 at 62.8 uA, saturated with 0.42 V of VDS at 1.62 V
@@ -42,6 +42,11 @@ XS2 ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 p
 XS3 mirror enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
 XS4 gate2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp, holds XM11 off
 XS5 out enb vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clamp, discharges the 5 pF load
+XS6 fold_a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+XS7 fold_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+XS8 tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+XS9 sink_a enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
+XS10 sink_b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
 
 * wire loads
 CWtail tail vss 3f ; estimated wire load

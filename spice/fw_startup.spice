@@ -11,6 +11,8 @@ xmse sn en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps
 
 * power-down clamp
 xmsc ib_su enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp start-up gate to vss
+xmcs1 s1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp s1 to vss
+xmcsn sn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp sn to vss
 
 * wire loads
 cw_s1 s1 vss 2f ; estimated wire load

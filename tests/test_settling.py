@@ -15,13 +15,13 @@ VDD = 1.8
 STEP = 5e-9
 
 
-def write_record(path, windows, supply=100e-6, tail=None):
-    """A record with en high in each (start, end, response) window; response(t since start) is vref."""
+def write_record(path, windows, supply=100e-6, asleep=None):
+    """A record with en high in each (start, end, response) window; response(t since start) is vref, asleep(t) while en is low."""
     lines = [" ".join(settling.COLUMNS)]
     stop = windows[-1][1] + 1e-6
     time = 0.0
     while time <= stop:
-        enable, vref = 0.0, 0.0
+        enable, vref = 0.0, asleep(time) if asleep else 0.0
         for start, end, response in windows:
             if start <= time < end:
                 enable, vref = VDD, response(time - start)
@@ -37,6 +37,11 @@ def exponential(final, tau, delay=0.0):
 
 def flat(level):
     return lambda t: level
+
+
+def overshoot(final, top, rise=1e-6, tau=1e-6):
+    """A linear rise to top at rise, then an exponential fall to final."""
+    return lambda t: top * t / rise if t < rise else final + (top - final) * math.exp(-(t - rise) / tau)
 
 
 def figures(path):
@@ -89,6 +94,32 @@ def test_supply_current_less_load(tmp_path):
     assert figures(record)["idd_on_ua"] == pytest.approx(100 - 1.2 / 20e3 * 1e6, rel=1e-4)
 
 
+def test_known_peak(tmp_path):
+    print("settling: an overshoot to 1.230 V is the peak of both windows")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, overshoot(1.2, 1.23)), (47e-6, 72e-6, overshoot(1.2, 1.23))])
+    result = figures(record)
+    assert result["vref_peak_v"] == pytest.approx(1.23, abs=1e-4)
+    assert result["vref_peak_long_v"] == pytest.approx(1.23, abs=1e-4)
+    assert result["vref_peak_short_v"] == pytest.approx(1.23, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1.23, 1.21), (1.21, 1.23)])
+def test_worst_peak_in_both_orders(tmp_path, first, second):
+    print(f"settling: peaks of {first} and {second} V give 1.23 V")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, overshoot(1.2, first)), (47e-6, 72e-6, overshoot(1.2, second))])
+    result = figures(record)
+    assert result["vref_peak_v"] == pytest.approx(1.23, abs=1e-4)
+    assert result["vref_peak_long_v"] == pytest.approx(first, abs=1e-4)
+    assert result["vref_peak_short_v"] == pytest.approx(second, abs=1e-4)
+
+
+def test_peak_ignores_sleep(tmp_path):
+    print("settling: 1.5 V while en is low is outside every window")
+    record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))],
+                          asleep=lambda t: 1.5 if 10e-6 < t < 19e-6 or 45.2e-6 < t < 46.8e-6 else 0.0)
+    assert figures(record)["vref_peak_v"] == pytest.approx(1.2, abs=1e-4)
+
+
 def test_one_window_fails(tmp_path):
     print("settling: a record with one window must fail")
     record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6))])
@@ -103,3 +134,36 @@ def test_bad_record_fails(name):
     assert done.returncode != 0
     assert "settling:" in done.stderr
     assert "wakeup_us" not in done.stdout
+    assert "vref_peak_v" not in done.stdout
+
+
+def test_long_sleep_shift_and_sign(tmp_path):
+    print("settling: a second wake-up 1 us later and 2 mV higher")
+    record = write_record(tmp_path / "long_sleep.dat", [(2e-6, 27e-6, exponential(1.2, 1e-6)), (40e-6, 65e-6, exponential(1.202, 1e-6, 1e-6))])
+    result = dict(settling.shift(settling.read_record(record)))
+    assert result["long_sleep_first_us"] == pytest.approx(math.log(1000), rel=0.01)
+    assert result["long_sleep_shift_us"] == pytest.approx(1.0, abs=0.02)
+    assert result["long_sleep_vref_delta_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_long_sleep_shift_reversed(tmp_path):
+    print("settling: a second wake-up 1 us sooner gives a negative shift")
+    record = write_record(tmp_path / "long_sleep.dat", [(2e-6, 27e-6, exponential(1.202, 1e-6, 1e-6)), (40e-6, 65e-6, exponential(1.2, 1e-6))])
+    result = dict(settling.shift(settling.read_record(record)))
+    assert result["long_sleep_shift_us"] == pytest.approx(-1.0, abs=0.02)
+    assert result["long_sleep_vref_delta_mv"] == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_long_sleep_dead_second_wakeup_fails(tmp_path):
+    print("settling: a second wake-up flat at 0 V gives a failing shift")
+    record = write_record(tmp_path / "long_sleep.dat", [(2e-6, 27e-6, exponential(1.2, 1e-6)), (40e-6, 65e-6, flat(0.0))])
+    assert dict(settling.shift(settling.read_record(record)))["long_sleep_shift_us"] == settling.FAILED_US
+
+
+@pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
+def test_bad_long_sleep_record_fails(name):
+    print(f"settling: {name} must make the long-sleep script fail")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), "--shift", str(CASES / name)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "settling:" in done.stderr
+    assert "long_sleep_shift_us" not in done.stdout
