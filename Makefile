@@ -33,7 +33,7 @@ sizing: build/gmid/gmid.csv
 wakeup: gds
 	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
 	mkdir -p build/plots
-	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, schematic, tt 1.8 V 27 C"
+	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, extracted core, tt 1.8 V 27 C"
 
 plots: all
 	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr --corner tt,slow,fast --out build/plots/sim
@@ -53,6 +53,9 @@ record: all
 	{ echo "Sign-off run recorded by make record: signoff run -v signoff/felrefwake.toml, then each row's value at each corner"; \
 	  $(SIGNOFF) run -v -j $(JOBS) signoff/felrefwake.toml; status=$$?; \
 	  echo; cat build/signoff/felrefwake/spec/values.csv; exit $$status; } > doc/runs/signoff.txt
+	{ echo "Sign-off run recorded by make record: signoff run -v signoff/fw_core.toml, then each row's value at each corner"; \
+	  $(SIGNOFF) run -v -j $(JOBS) signoff/fw_core.toml; status=$$?; \
+	  echo; cat build/signoff/fw_core/spec/values.csv; exit $$status; } > doc/runs/signoff_fw_core.txt
 
 mismatch300: all
 	mkdir -p doc/runs
@@ -62,6 +65,7 @@ mismatch300: all
 crossings:
 	mkdir -p doc/runs
 	{ echo "Corner crossings recorded by make crossings: signoff sim design/crossings.toml at each crossing corner"; \
+	  echo "signoff sim judges every row at every corner it runs: supply_current binds at tt alone, and psrr_100khz and drift_typ are stretch rows"; \
 	  status=0; \
 	  for corner in $(CROSSINGS); do \
 		echo; echo "crossing $$corner"; \

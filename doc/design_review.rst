@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed once before any design work, by readers who had no part in
 it and worked from the requirements and the plan alone. A second reading of the
-plan later added the layout case R2-1. Each row below gives the failing case, its
+plan later added the layout case R2-1. The landed first cut was then read and
+probed at the corners and crossings (R3-1 to R3-5), and the repaired design with
+its drawn core was probed again (R4). Each row below gives the failing case, its
 severity, the fix taken into the design, and the test or run that covers it.
 "Not covered yet" means that the part which would cover it is still on the
-pending list (``signoff/pending``).
+pending list (``signoff/pending``). Figures quoted as covering a row come from
+``doc/runs/signoff.txt`` (``make record``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +92,8 @@ pending list (``signoff/pending``).
      - PNP group of 7 aimed at vref_typ; missing start-up gate clamp aimed at
        sleep_current.
      - The planted fault ``pnp_group_of_seven`` fails vref_typ (1.165 V at tt).
+       The drawn core follows the netlist's PNP roles, so the fault reaches the
+       extracted core too.
        The start-up fault aimed at sleep_current is not covered yet.
    * - DR10
      - A divider set from a hand-calculated vtop gave 1.2086 V at typical.
@@ -136,4 +141,74 @@ pending list (``signoff/pending``).
      - A command bench in the fw_core configuration measures the generated GDS,
        with a row limiting each matched set's centroid offset, and the planted
        layout fault is aimed at that row.
-     - Not covered yet (the drawn core is pending, with this rule in its entry).
+     - Row ``centroid_offset`` of ``signoff/fw_core.toml`` (at most 1 um,
+       0.12 um on the drawn core, leg A against leg B). The planted fault
+       ``q1_swapped_with_q2`` moves Q1 one pitch and fails it (7.245 um).
+       ``tests/test_centroid.py`` checks the measurement on symmetric and
+       offset arrays and on broken inputs.
+   * - R3-1
+     - The error amplifier's folded sources carried 2.9 uA a side against a
+       3.9 uA tail, so a steered pair pulled its drain to the tail and went into
+       triode at every start, and the start-up let go while pbias and ncas still
+       slewed from the rails. vref peaked at 1.476 V at fast and 1.535 V at ff,
+       1.62 V, 125 C, vtop was driven to -0.21 V at slow, and on the 1 us supply
+       ramp the start-up engaged again at 3.2 us (fast).
+     - high
+     - Five source units a side (1.2 times the tail at tt, 1.14 at slow, since
+       six units put the sources into triode at fast), pbias fed from a 4 uA
+       diode leg so that it slews as fast as before, short NMOS cascodes so that
+       ncas is up before the release, and a keeper (xmkg) that holds g2 at vdd
+       while d2 is low, so neither the start-up nor a supply ramp can raise vtop
+       before the first stage is alive. The buffer's sources carry 1.32 times
+       its tail. The repair costs 0.6 to 1.3 us of wake-up and 8.8 uA at tt.
+     - Own row ``vref_peak`` (at most 1.236 V) at every corner, 1.210 V at worst
+       (fast); the crossings in ``doc/runs/crossings.txt``; rows wakeup,
+       core_start_fast and core_start_slow. Still seen: on the 1 us ramp at slow
+       the start-up engages and releases four times before vbg first enters its
+       window at 5.1 us, and vtop dips to -0.165 V through Cc at slow, below
+       junction turn-on.
+   * - R3-2
+     - The ramp benches judged the last sample, so a restart or an oscillation
+       passed, and ibias was a voltage over the typical 56.57 kOhm, 9 to 17 %
+       off at the resistor corners.
+     - medium
+     - Both ramp benches take the mean of the last 2 us with a ripple limit (1 %
+       of ibias, 1 mV of vbg), the minimum and maximum of vbg from its first
+       entry into the window once the supply is up, and the true current from a
+       kit resistor replica driven with the same voltage. The benches integrate
+       with gear, because trapezoidal integration rang from step to step in the
+       bias loop at -40 C (3.3 % of ibias).
+     - Rows bias_start_fast, bias_start_slow, core_start_fast and
+       core_start_slow at every corner. With the new judging the first cut
+       failed core_start_fast at every corner (vbg fell to 0.63 V after entry at
+       fast).
+   * - R3-3
+     - d1, d2, tail, y1 and y2 of the error amplifier, fold_a, fold_b, tail,
+       sink_a and sink_b of the buffer, and s1, sn and pullup floated in
+       power-down (0.001 to 0.80 V by corner).
+     - medium
+     - Every one is clamped to its rail by enb or en. The LVT pair's drains and
+       tail go to vss with its gates, so the pair sees no VDS.
+     - Own rows ``long_sleep_shift`` and ``long_sleep_vref``: a wake-up after
+       1 ms of sleep against one from the settled power-down operating point, at
+       -40 C and 125 C at every corner, differ by at most 0.9 ns and 15 nV. Row
+       sleep_current.
+   * - R3-4
+     - Headroom at slow was 52 mV over VDsat on the buffer's XM3 and XM4 and
+       74 mV on xmp1, xmp2 and xmnp.
+     - low
+     - Checked again after the repairs. At slow the folded sources have 62 mV,
+       xmnp 89 mV and XM3/XM4 66 mV over VDsat, at ss, 125 C 114, 76 and 100 mV.
+       XM9 and XM10 were widened to W 6 after the larger buffer sources left
+       XM9 with 12 mV at fast.
+     - ``design/sizing.py`` window check at ss, -40 C and 125 C (schematic); the
+       crossings on the extracted core in ``doc/runs/crossings.txt``.
+   * - R3-5
+     - On a clean clone with an empty HOME, ``make wakeup`` spent 3 minutes on
+       the gm/ID tables and then failed, because build/plots did not exist. CI
+       never ran it.
+     - medium
+     - ``make wakeup`` builds only the drawn core, runs the one bench and makes
+       its folder. It takes about 4 s.
+     - ``.ci/run`` runs ``make wakeup`` before the test command, on a clean
+       clone with an empty HOME.

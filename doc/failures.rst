@@ -108,3 +108,38 @@ Loop bench port order
   A first draft of the buffer loop bench swapped inm and out on the buffer, and
   the loop gain read a flat -0.5. A check on a loop with a known return ratio
   caught it.
+
+Drawn core (fw_core layout)
+---------------------------
+
+Pair gates shorted in LVS
+  The gate stubs of the pair's two mirrored columns overlapped over the shared
+  gate buses, so sa and sb were one net. The stubs of the two columns are now
+  offset by 0.6 um either way.
+
+NPC spacing between resistors
+  NPC drawn per resistor at the 1.62 um pitch left gaps of 0.02 um (npc.2, 94
+  errors). One NPC now covers the whole resistor row.
+
+Local interconnect too close to the last contact
+  The li over the pair's source and drain strips ended too near the last licon
+  and mcon (li.5, ct.4). The li now runs from 0.12 um to 59.88 um along the
+  finger.
+
+Q2 emitters on vss in the centroid measurement
+  KLayout 0.30.12, splitting the large li polygon with 68 holes during netlist
+  extraction, filled some holes, so the measurement joined the eight Q2 emitters
+  to vss through their base rings while Magic's LVS matched. The measurement now
+  cuts every layer into trapezoids before extraction, and a test fails without
+  that.
+
+Both emitter drops in one column
+  When Q1 was moved off centre, the met3 drops of qa and qb came down the same
+  column and shorted the two nets. The qb drop is now placed at a Q2 outside Q1's
+  column.
+
+Centroid bench gave no value
+  The first centroid command read the GDS alone, and signoff refused its figures
+  because the command never read the extracted netlist. The measurement now holds
+  every device group's count in the GDS to the extracted netlist, so the figures
+  belong to the circuit that is signed off.

@@ -30,65 +30,86 @@ every high-impedance node, so each wake-up starts from the same state.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no
-layout yet), made by `make record`, which runs the same `signoff run` as
-`make check` on this tree and writes `doc/runs/signoff.txt`. Corners are tt (1.8 V, 27 C), slow (ss, resistors and
-capacitors high, 1.62 V, -40 C) and fast (ff, resistors and capacitors low, 1.98 V,
-125 C). The power-down row is held at 125 C at every corner.
+The figures below come from `make record`, which runs the same `signoff run` as
+`make check` on this tree and writes `doc/runs/signoff.txt` and
+`doc/runs/signoff_fw_core.txt`. The macro is simulated with its drawn core extracted
+by Magic (capacitance only) and the other four cells as schematics with estimated
+wire loads, which signoff reports as "schematic" because not every block is drawn.
+Corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
+-40 C) and fast (ff, resistors and capacitors low, 1.98 V, 125 C). The power-down
+row is held at 125 C at every corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Output vref | 1.164 to 1.236 V | 1.2001 | 1.1964 | 1.1965 | met |
+| Output vref | 1.164 to 1.236 V | 1.2001 | 1.1963 | 1.1957 | met |
 | Output vref at typical | 1.188 to 1.212 V | 1.2001 | | | met |
-| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 2.64 | 4.25 | 2.35 | met |
-| Box drift, -40 to 125 C | at most 60 ppm/C | 24.5 | 24.1 | 25.3 | met |
-| Output mismatch sigma, 30 samples at 27 C | at most 8 mV | 5.17 | | | met |
-| Supply rejection at 100 Hz | at least 50 dB | 63.5 | 62.3 | 61.2 | met |
-| Power-down current at 125 C | at most 200 nA | 3.10 | 3.06 | 3.50 | met |
-| Enabled current less the load's 60 uA | at most 80 uA | 52.8 | | | met |
-| Core loop phase margin | at least 45 deg | 68.0 | 71.7 | 62.5 | met |
-| Buffer phase margin | at least 45 deg | 68.3 | 72.2 | 62.2 | met |
-| Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.78 | 1.35 | met |
-| Core output after both supply ramps | 1.164 to 1.236 V | 1.2001 | 1.1965 | 1.1965 | met |
+| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 3.96 | 5.05 | 2.97 | met |
+| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2075 | 1.1963 | 1.2101 | met |
+| Box drift, -40 to 125 C | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
+| Output mismatch sigma, 30 samples at 27 C | at most 8 mV | 4.75 | | | met |
+| Supply rejection at 100 Hz | at least 50 dB | 64.0 | 59.6 | 74.8 | met |
+| Power-down current at 125 C | at most 200 nA | 4.20 | 3.94 | 4.73 | met |
+| Enabled current less the load's 60 uA | at most 80 uA | 61.6 | | | met |
+| Core loop phase margin | at least 45 deg | 64.2 | 68.9 | 57.9 | met |
+| Buffer phase margin | at least 45 deg | 68.9 | 73.2 | 62.4 | met |
+| Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.71 | 1.47 | met |
+| Core output after both supply ramps | 1.164 to 1.236 V | 1.2001 | 1.1964 | 1.1956 | met |
+| Wake-up after 1 ms of sleep less that from power-down, at -40 and 125 C (own row) | -0.1 to 0.1 us | below 1 ns | below 1 ns | below 1 ns | met |
 | Model wake-up against transistors | at most 20 % | | | | pending, no model yet |
-| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.3 | 11.0 | 15.7 | missed |
-| Box drift at typical (stretch) | at most 35 ppm/C | 24.5 | | | met |
+| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.9 | 11.7 | 16.4 | missed |
+| Box drift at typical (stretch) | at most 35 ppm/C | 24.4 | | | met |
 
-A 300-sample run of the mismatch bench (`make mismatch300`, recorded in
-`doc/runs/mismatch_300.txt`) gave a sigma of 4.80 mV. The datasheet is in
-`doc/datasheet.rst`, the design review in `doc/design_review.rst`, and the design
-failures met so far in `doc/failures.rst`.
+The drawn core (`signoff/fw_core.toml`, kind analog) passes every check: zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen
+(132 devices, 6 ports), 730 fF of extracted wiring on 20,055 um2 (177.3 by
+113.1 um), and both of its rows.
+
+| fw_core row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| vtop at which the sense nodes balance | 1.20 to 1.28 V | 1.2353 | 1.2317 | 1.2312 | met |
+| Worst centroid offset of a matched set (own row) | at most 1 um | 0.12 | | | met |
+
+A 300-sample run of the mismatch bench with the extracted core (`make mismatch300`,
+recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.35 mV. The corner
+crossings (`make crossings`, `doc/runs/crossings.txt`) kept every binding row met.
+The enabled current, which binds at tt alone, is 86 uA at ff, 1.62 V and 125 C there.
+The datasheet is in `doc/datasheet.rst`, the design review in
+`doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
 ## Build and check
 
-You need ngspice, Python 3 with pytest and matplotlib, and `signoff`, the project's
-sign-off tool, on your PATH. `.ci/run` installs the Python packages and runs the
-same command as CI.
+You need ngspice, Magic, netgen, KLayout, Python 3 with pytest, matplotlib, gdstk
+and the klayout module, and `signoff`, the project's sign-off tool, on your PATH.
+`signoff` is needed for every check, and only a last line of `SIGNOFF PASS` from it
+is signed off. `.ci/run` installs the Python packages and runs the same commands as
+CI.
 
 ```
-make wakeup   # gm/ID tables, sizing check, one wake-up at tt and build/plots/wakeup_tt.png
-make check    # the tests, then signoff run on every configuration in signoff/
+make wakeup   # draws the core, runs one wake-up at tt and writes build/plots/wakeup_tt.png, in seconds
+make check    # gm/ID tables, sizing check, the tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` ends with the verdict of `signoff run`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
-pending list, `signoff/pending`, which CI prints. Today the model row and the parts
-that are not built yet (the drawn core, the model and its block benches, two
-planted faults, the corner crossings, the datasheet's model figures) stand there.
+`make check` ends with the verdict of `signoff run` for `signoff/felrefwake.toml`
+and `signoff/fw_core.toml`. `SIGNOFF OPEN` means that every failing item is on the
+pending list, `signoff/pending`, which CI prints. Today the model row, the model
+and its block benches, the start-up fault, the datasheet's model figures and trim
+stand there.
 
-Other targets: `make record` renews the sign-off record in `doc/runs/signoff.txt`,
-`make plots` the datasheet's curves in `doc/plots/`, `make mismatch300` the
-300-sample mismatch record, and `make crossings` the corner crossings, which run
-outside CI. Every file in `doc/runs/` and `doc/plots/` is written by one of these
-targets.
+Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
+`make layout_plot` its picture in `doc/plots/`, `make record` renews the sign-off
+records in `doc/runs/`, `make plots` the datasheet's curves in `doc/plots/`,
+`make mismatch300` the 300-sample mismatch record, and `make crossings` the corner
+crossings of `design/crossings.toml`, which run outside CI. Every file in
+`doc/runs/` and `doc/plots/` is written by one of these targets.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | the top level `felrefwake.spice` and one file per leaf cell (`fw_core.spice` is typed out by `gen_fw_core.py`) |
-| design/ | gm/ID table generation, the sizing script and the crossing runner |
+| design/ | gm/ID table generation, the sizing script and the crossing corners |
 | benches/ | the ngspice testbenches, the wake-up settling measurement and the plot scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurement and the sizing, test cases and planted faults |
+| signoff/ | the locked limits, both configurations and the pending list |
+| layout/ | the gdstk script of the drawn core, its plot and the centroid measurement |
+| tests/ | tests of the measurements and the sizing, test cases and planted faults |
 | doc/ | datasheet, design review, design failures, run records and plots |
