@@ -35,8 +35,10 @@ wakeup: gds
 	mkdir -p build/plots
 	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, extracted core, tt 1.8 V 27 C"
 
+# Ignore the verdict of signoff sim here, because it judges the tt-only supply_current row at
+# every corner. The plot script still fails on any record that a run did not write.
 plots: all
-	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr --corner tt,slow,fast --out build/plots/sim
+	-$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr --corner tt,slow,fast --out build/plots/sim
 	$(PYTHON) benches/plot_datasheet.py build/plots/sim/spec doc/plots
 
 test: all

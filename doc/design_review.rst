@@ -212,3 +212,36 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        its folder. It takes about 4 s.
      - ``.ci/run`` runs ``make wakeup`` before the test command, on a clean
        clone with an empty HOME.
+   * - R4-1
+     - While enabled, a supply dip from 1.8 V to 1.62 V and back with 1 us
+       edges takes vref out of its 1.164 to 1.236 V window for 1.8 us at tt
+       (1.140 to 1.256 V) and 2.1 us at ss, -40 C. With 10 ns edges vref swings
+       from 0.98 to 1.49 V. g2 follows only part of the step, so xmp5 moves vtop.
+     - medium
+     - None in this design. The error follows the same path as the missed
+       stretch row psrr_100khz, which is set by the core loop's gain at
+       100 kHz (UGF 330 to 560 kHz). A MIM capacitor of 0.13 to 0.5 pF from vdd
+       to g2 left psrr_100khz at 13.9 dB at tt, so the supply must be held
+       within the settling band during a conversion, as the datasheet states.
+     - Not covered by a row. The psrr_100khz stretch row prints the same
+       weakness at every corner.
+   * - R4-2
+     - en driven at 1.62 V from a 1.98 V supply moves vref by -0.67 mV at fast
+       and -0.91 mV at ff with high passives, because the en-gated PMOS clamps
+       (xmcg, xmcp, xclp, xclsp and the buffer's) see 0.36 V of VSG and leak 1.3
+       to 7.6 nA into g2 and the bias nodes.
+     - low
+     - None. en is specified as a CMOS level from vdd. The datasheet gives the
+       shift for a lower drive level.
+     - Not covered by a row.
+   * - R4-3
+     - With the repaired sizes some margins over VDsat are below the 74 mV that
+       R3-4 called low: xmnp has 28 mV and the buffer's XMB1 22 mV at ff,
+       1.62 V, 125 C, and 40 and 52 mV at ss with low passives, -40 C. The
+       folded sources' ratio to the tail is 1.17 at slow, against the plan's
+       1.3.
+     - low
+     - None yet. No row moves (core loop gain 70 to 75 dB at 100 Hz, every phase
+       margin 57 deg or more at the crossings). Both devices feed cascode and
+       bias legs, not the signal path.
+     - The crossings in ``doc/runs/crossings.txt`` hold every binding row.

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first schematic was designed, with its cause
-and the fix that is now in the netlist.
+Each entry is a failure met while the design was made, with its cause and the fix
+that is now in the netlist or the layout.
 
 Bias generator (fw_bias)
 ------------------------
@@ -76,6 +76,46 @@ Temperature sweep on a false point
   after a transient start at the bench temperature, besides the sense-node and
   output guards.
 
+Folded sources on the old diode leg
+  Six source units a side on the 2 uA pbias leg made pbias slower, and vref
+  peaked at 1.655 V at fast. pbias is now fed 4 uA into four diode units, which
+  keeps the current per unit of gate area.
+
+Three larger source units a side
+  Three units at 2 uA each slewed fast, but at slow VSG reached 1.47 V, pcas fell
+  to 55 mV, xmnp went into triode and the sources gave 1.1 uA instead of 2 uA.
+
+Mirror offset at the higher current
+  One W 6, L 12 mirror device a side at 3.8 uA gave 7.06 mV of output sigma. Four
+  W 4, L 20 units a side give 5.24 mV.
+
+Sources in triode at fast
+  Six units a side (1.44 times the tail) with long cascodes left the sources at
+  0.38 V of VSD against 0.41 V of VDsat at fast, and psrr_100hz fell to 48.7 to
+  52 dB. Five units with W 32, L 2 cascodes and a shorter xrp give 58 to 75 dB.
+
+vtop followed the supply ramp
+  With the sources repaired, vtop still rose with the supply to 1.27 V through a
+  floating g2 on the 1 us ramp and then fell to 0.41 to 0.57 V, because the
+  mirror gate x2 (about 4 pF) charged last and xmp3 pulled g2 up. The keeper
+  xmkg now holds g2 at vdd until d2 is up. Short NMOS cascodes alone had already
+  cut the peak at fast from 1.476 to 1.226 V.
+
+Keeper leakage
+  The keeper at L 0.5 leaked 20 nA into g2 at fast, moved vref by 3 mV, and took
+  the drift at fast to 37 ppm/C and psrr_100hz to 51.6 dB. At L 1 it leaks 3 to
+  4 nA.
+
+Start-up hysteresis
+  A feedback device onto s1 let vbg enter its window earlier, after which the
+  start-up engaged again. It was taken out.
+
+Supply rejection at 100 kHz
+  A MIM capacitor of 0.13 or 0.5 pF from vdd to g2, meant to make g2 follow the
+  supply, left psrr_100khz at 13.9 dB at tt (and 11.7 dB at slow), cost 0.2 us of
+  wake-up and 1 deg of phase margin, and was not kept. The rejection at 100 kHz
+  is the core loop's gain there.
+
 Output buffer (fw_buffer)
 -------------------------
 
@@ -108,6 +148,10 @@ Loop bench port order
   A first draft of the buffer loop bench swapped inm and out on the buffer, and
   the loop gain read a flat -0.5. A check on a loop with a known return ratio
   caught it.
+
+Mirror squeezed by the larger sources
+  Raising XM3 and XM4 to 1.32 times the tail left XM9 with 12 mV over VDsat at
+  fast and 7 mV at ss, 125 C. XM9 and XM10 are now W 6.
 
 Drawn core (fw_core layout)
 ---------------------------
