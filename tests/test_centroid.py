@@ -175,7 +175,7 @@ def draw_pair(drawing, rows=ABBA):
     drawing.label("tail", "li", 31.5, y + 6.3, purpose=16)
 
 
-def build(path, roles=None, resistors=RESISTORS, shift=None, pair=ABBA, parts=("pnp", "res", "pair")):
+def drawn(roles=None, resistors=RESISTORS, shift=None, pair=ABBA, parts=("pnp", "res", "pair")):
     drawing = Drawing()
     if "pnp" in parts:
         draw_pnps(drawing, roles or default_roles())
@@ -183,7 +183,11 @@ def build(path, roles=None, resistors=RESISTORS, shift=None, pair=ABBA, parts=("
         draw_resistors(drawing, resistors, shift)
     if "pair" in parts:
         draw_pair(drawing, pair)
-    return drawing.save(path)
+    return drawing
+
+
+def build(path, **options):
+    return drawn(**options).save(path)
 
 
 def by_name(path):
@@ -407,10 +411,7 @@ def test_broken_input_fails(tmp_path, case):
 
 def test_ambiguous_net_fails(tmp_path):
     print("centroid: qa and qb labels on one net must fail")
-    drawing = Drawing()
-    draw_pnps(drawing, default_roles())
-    draw_resistors(drawing, RESISTORS)
-    draw_pair(drawing)
+    drawing = drawn()
     drawing.label("qa", "met2", 1.0, 1.0)
     with pytest.raises(centroid.CentroidError, match="labels qa, qb"):
         centroid.measure(drawing.save(tmp_path / "ambiguous.gds"))
@@ -418,10 +419,7 @@ def test_ambiguous_net_fails(tmp_path):
 
 def test_unlabelled_emitter_fails(tmp_path):
     print("centroid: Q1 with no label must fail")
-    drawing = Drawing()
-    draw_pnps(drawing, default_roles())
-    draw_resistors(drawing, RESISTORS)
-    draw_pair(drawing)
+    drawing = drawn()
     drawing.top.remove(*[label for label in drawing.top.labels if label.text == "qa"])
     with pytest.raises(centroid.CentroidError, match="unlabelled net"):
         centroid.measure(drawing.save(tmp_path / "unlabelled.gds"))
