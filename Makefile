@@ -9,15 +9,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
 CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
+MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds layout_plot wakeup plots test check record mismatch300 crossings clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings clean
 
-all: sizing gds
+all: sizing gds model
 
 gds: build/gds/fw_core.gds
 
 build/gds/fw_core.gds: layout/fw_core_layout.py spice/gen_fw_core.py
 	$(PYTHON) layout/fw_core_layout.py
+
+model: $(MODEL)
+
+$(MODEL): model/felrefwake.va
+	mkdir -p build/model
+	openvaf model/felrefwake.va -o $@
 
 layout_plot: build/gds/fw_core.gds
 	mkdir -p doc/plots
@@ -30,7 +37,7 @@ sizing: build/gmid/gmid.csv
 	$(PYTHON) design/sizing.py
 
 # The wake-up needs no design tables, so a fresh clone runs it in seconds
-wakeup: gds
+wakeup: gds model
 	$(SIGNOFF) sim signoff/felrefwake.toml wakeup --corner tt
 	mkdir -p build/plots
 	$(PYTHON) benches/plot_wakeup.py $(WAKEUP_RUN)/wakeup.dat build/plots/wakeup_tt.png --title "felrefwake wake-up, extracted core, tt 1.8 V 27 C"

@@ -1,0 +1,108 @@
+// felrefwake behavioural model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module felrefwake(vdd, vss, en, vref);
+    inout vdd, vss, en, vref;
+    electrical vdd, vss, en, vref;
+
+    // Internal states, each a node whose voltage obeys ddt(V) = rate. The on-time is kept in
+    // microseconds so that every state sits near a volt.
+    electrical on_time, vtop, vbuffer;
+    electrical core_lag1, core_lag2, core_lag3, core_lag4;
+    electrical buffer_lag1, buffer_lag2, buffer_lag3, buffer_lag4;
+
+    // enable input and power-down clamps
+    parameter real en_width = 20e-3 from (0:inf);
+    parameter real clamp_time = 10e-9 from (0:inf);
+    parameter real clamp_ohms = 1e3 from (0:inf);
+
+    // bias generator, en to 1 % of the branch current
+    parameter real bias_start = 0.4e-6 from (0:inf);
+
+    // core start-up, its release and the slew of vtop while it pulls
+    parameter real release_time = 2.3e-6 from (0:inf);
+    parameter real vtop_release = 0.8 from (0:inf);
+    parameter real pull_slew = 2e6 from (0:inf);
+    parameter real vtop_final = 1.235 from (0:inf);
+    parameter real vbg_final = 1.2 from (0:inf);
+
+    // closed loops, from their loop gain
+    parameter real core_ugf = 450e3 from (0:inf);
+    parameter real core_pm = 64 from (0:90);
+    parameter real buffer_ugf = 5e6 from (0:inf);
+    parameter real buffer_pm = 69 from (0:90);
+    parameter real output_ohms = 1 from (0:inf);
+
+    // supply current less the load, enabled and asleep
+    parameter real idd_on = 60e-6 from [0:inf);
+    parameter real idd_sleep = 3e-9 from [0:inf);
+
+    real state_farads, step_time, awake, time_on, bias, onset, pulling, released;
+    real core_gain, core_lag, buffer_gain, buffer_lag, vbg, drive, source, sink;
+
+    analog begin
+        state_farads = 1e-12;
+        step_time = 10e-9;
+
+        // enable, a logic level at half the supply
+        awake = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
+
+        // time since en rose, reset by the power-down clamps
+        I(on_time) <+ state_farads * ddt(V(on_time));
+        I(on_time) <+ -state_farads * (awake * 1e6 - (1 - awake) * V(on_time) / clamp_time - V(on_time));
+        time_on = max(V(on_time), 0) * 1e-6;
+
+        // bias current, a first-order rise that is within 1 % at bias_start
+        bias = 1 - exp(-ln(100) * time_on / bias_start);
+
+        // start-up pulls vtop up at its slew until it lets go at vtop_release
+        onset = release_time - vtop_release / pull_slew;
+        released = 0.5 * (1 + tanh((time_on - release_time) / step_time));
+        pulling = 0.5 * (1 + tanh((time_on - onset) / step_time)) * (1 - released);
+
+        // core loop, an integrator whose excess phase at crossover is a delay, built from four lags
+        // The loop gain falls at 20 dB a decade up to 1 MHz while its phase falls in proportion
+        // to frequency, so a delay fits it where a second pole does not.
+        core_gain = 2 * `M_PI * core_ugf;
+        core_lag = (90 - core_pm) / (360 * core_ugf) / 4;
+        I(core_lag1) <+ state_farads * ddt(V(core_lag1));
+        I(core_lag1) <+ -state_farads * (released * (vtop_final - V(vtop)) - V(core_lag1)) / core_lag;
+        I(core_lag2) <+ state_farads * ddt(V(core_lag2));
+        I(core_lag2) <+ -state_farads * (V(core_lag1) - V(core_lag2)) / core_lag;
+        I(core_lag3) <+ state_farads * ddt(V(core_lag3));
+        I(core_lag3) <+ -state_farads * (V(core_lag2) - V(core_lag3)) / core_lag;
+        I(core_lag4) <+ state_farads * ddt(V(core_lag4));
+        I(core_lag4) <+ -state_farads * (V(core_lag3) - V(core_lag4)) / core_lag;
+        I(vtop) <+ state_farads * ddt(V(vtop));
+        I(vtop) <+ -state_farads * (awake * (pulling * pull_slew + released * core_gain * V(core_lag4))
+                                    - (1 - awake) * V(vtop) / clamp_time);
+
+        // divider to vbg
+        vbg = V(vtop) * vbg_final / vtop_final;
+
+        // buffer in unity gain, the same loop form, running once its bias is up
+        buffer_gain = 2 * `M_PI * buffer_ugf;
+        buffer_lag = (90 - buffer_pm) / (360 * buffer_ugf) / 4;
+        I(buffer_lag1) <+ state_farads * ddt(V(buffer_lag1));
+        I(buffer_lag1) <+ -state_farads * (bias * (vbg - V(vbuffer)) - V(buffer_lag1)) / buffer_lag;
+        I(buffer_lag2) <+ state_farads * ddt(V(buffer_lag2));
+        I(buffer_lag2) <+ -state_farads * (V(buffer_lag1) - V(buffer_lag2)) / buffer_lag;
+        I(buffer_lag3) <+ state_farads * ddt(V(buffer_lag3));
+        I(buffer_lag3) <+ -state_farads * (V(buffer_lag2) - V(buffer_lag3)) / buffer_lag;
+        I(buffer_lag4) <+ state_farads * ddt(V(buffer_lag4));
+        I(buffer_lag4) <+ -state_farads * (V(buffer_lag3) - V(buffer_lag4)) / buffer_lag;
+        I(vbuffer) <+ state_farads * ddt(V(vbuffer));
+        I(vbuffer) <+ -state_farads * (awake * buffer_gain * V(buffer_lag4) - (1 - awake) * V(vbuffer) / clamp_time);
+
+        // output stage, sourcing from vdd and sinking to vss, pulled down while asleep
+        drive = awake * (V(vbuffer) - V(vref, vss)) / output_ohms - (1 - awake) * V(vref, vss) / clamp_ohms;
+        source = 0.5 * (drive + sqrt(drive * drive + 1e-18));
+        sink = 0.5 * (sqrt(drive * drive + 1e-18) - drive);
+        I(vdd, vref) <+ source;
+        I(vref, vss) <+ sink;
+
+        // own supply current, following the bias
+        I(vdd, vss) <+ idd_sleep + (idd_on - idd_sleep) * awake * bias;
+    end
+endmodule

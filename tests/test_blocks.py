@@ -1,0 +1,109 @@
+"""Block bench measurements"""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
+from settling import RecordError  # noqa: E402
+
+VDD = 1.8
+STEP = 2e-9
+EDGE = 5e-6
+
+
+def write(path, names, row, stop=15e-6):
+    """A record of the named columns, each from row(t)."""
+    lines = [" ".join(["time", *names])]
+    time = 0.0
+    while time <= stop:
+        lines.append(" ".join(f"{value:.9e}" for value in [time, *row(time)]))
+        time += STEP
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bias_record(path, tau, final=1e-6, injected=0.0, edge=EDGE):
+    """en rising at edge and the branch current rising after it with one time constant."""
+    def row(t):
+        on = t >= edge
+        return [VDD if on else 0.0, final * (1 - math.exp(-(t - edge) / tau)) if on else 0.0, injected if on else 0.0]
+    return write(path, blocks.BENCHES["bias_start"][1], row)
+
+
+def figures(bench, path):
+    return dict(blocks.figures(bench, path))
+
+
+def test_bias_start_known_time(tmp_path):
+    print("blocks: first-order bias rise, settled to 1 % at tau ln 100")
+    result = figures("bias_start", bias_record(tmp_path / "bias.dat", 0.1e-6))
+    assert result["bias_start_us"] == pytest.approx(0.1 * math.log(100), rel=0.02)
+    assert result["ibias_ua"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_bias_start_counts_from_en(tmp_path):
+    print("blocks: the same rise after a later en edge takes the same time")
+    early = figures("bias_start", bias_record(tmp_path / "early.dat", 0.2e-6, edge=3e-6))
+    late = figures("bias_start", bias_record(tmp_path / "late.dat", 0.2e-6, edge=6e-6))
+    assert early["bias_start_us"] == pytest.approx(0.2 * math.log(100), rel=0.02)
+    assert late["bias_start_us"] == pytest.approx(early["bias_start_us"], rel=0.01)
+
+
+def test_bias_start_fails_while_the_start_up_injects(tmp_path):
+    print("blocks: a start-up that still injects 5 % fails the time")
+    result = figures("bias_start", bias_record(tmp_path / "bias.dat", 0.1e-6, injected=0.05e-6))
+    assert result["bias_start_us"] == blocks.FAILED_US
+
+
+def core_record(path, release=6.9e-6, final=1.235, tau=0.3e-6):
+    """g2 pulled from vdd to 0.86 V, vtop pulled at 2 V/us to 0.8 V, then a first-order approach to final."""
+    def row(t):
+        g2 = VDD if t < 6e-6 else max(0.86, VDD - (VDD - 0.86) * (t - 6e-6) / 0.5e-6)
+        if t < release - 0.4e-6:
+            vtop = 0.0
+        elif t < release:
+            vtop = 2e6 * (t - release + 0.4e-6)
+        else:
+            vtop = final - (final - 0.8) * math.exp(-(t - release) / tau)
+        gate = VDD if t < release else 0.0
+        return [VDD if t >= EDGE else 0.0, vtop, g2, gate, 0.9714 * vtop]
+    return write(path, blocks.BENCHES["core_start"][1], row, stop=20e-6)
+
+
+def test_core_start_known_figures(tmp_path):
+    print("blocks: core start-up with known release, pull and loop slews")
+    result = figures("core_start", core_record(tmp_path / "core.dat"))
+    assert result["release_us"] == pytest.approx(1.9, abs=0.01)
+    assert result["vtop_release_v"] == pytest.approx(0.8, abs=0.01)
+    assert result["pull_slew_v_per_us"] == pytest.approx(2.0, rel=0.02)
+    assert result["g2_pull_slew_v_per_us"] == pytest.approx((VDD - 0.86) / 0.5, rel=0.02)
+    rise = 0.3 * (math.log((1.235 - 0.8) / (0.05 * 1.235)) - math.log((1.235 - 0.8) / (0.15 * 1.235)))
+    assert result["vtop_slew_v_per_us"] == pytest.approx(0.1 * 1.235 / rise, rel=0.02)
+    assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
+    assert result["vbg_v"] == pytest.approx(0.9714 * 1.235, rel=1e-4)
+
+
+def test_core_start_never_released(tmp_path):
+    print("blocks: a start-up that never lets go must fail")
+    path = core_record(tmp_path / "core.dat", release=30e-6)
+    with pytest.raises(RecordError):
+        blocks.figures("core_start", path)
+
+
+@pytest.mark.parametrize("bench", sorted(blocks.BENCHES))
+def test_missing_and_garbled_records(tmp_path, bench):
+    print(f"blocks: {bench} with a missing, a garbled and a short record")
+    with pytest.raises(RecordError):
+        blocks.figures(bench, tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(en)\n0 0\n1e-9 nonsense\n")
+    with pytest.raises(RecordError):
+        blocks.figures(bench, garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("time v(en)\n" + "".join(f"{index}e-9 0\n" for index in range(20)))
+    with pytest.raises(RecordError):
+        blocks.figures(bench, short)

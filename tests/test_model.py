@@ -1,0 +1,126 @@
+"""Behavioural model, its parameter extraction and its comparison"""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import settling  # noqa: E402
+from settling import RecordError  # noqa: E402
+
+OSDI = ROOT / "build/model/felrefwake.osdi"
+VDD = 1.8
+
+
+def test_printed_values():
+    print("model: values printed by a loop bench, and a garbled one")
+    log = "loop regulates\nugf_hz = 4.38341e+05\nphase_margin_deg = 64.2\nvref_v = nan\n"
+    values = model.printed(log)
+    assert model.loop_figures(values, "core_loop") == (pytest.approx(438341), pytest.approx(64.2))
+    assert "vref_v" not in values
+    with pytest.raises(RecordError):
+        model.loop_figures(model.printed("ugf_hz = 4e5\nphase_margin_deg = garbled\n"), "core_loop")
+    with pytest.raises(RecordError):
+        model.loop_figures({"ugf_hz": 4e5, "phase_margin_deg": 0.0}, "core_loop")
+
+
+def test_failed_runs_are_seen():
+    print("model: error lines in an ngspice log")
+    assert model.failures("Error: unknown subckt: xdut\n")
+    assert model.failures("doAnalyses: TRAN:  Timestep too small\n")
+    assert not model.failures("No. of Data Rows : 3657\nugf_hz = 4e5\n")
+
+
+def test_error_against_the_transistors():
+    print("model: wake-up error in percent of the transistors' time, both ways round")
+    assert model.error_pct(4.4, 4.0) == pytest.approx(10.0)
+    assert model.error_pct(4.0, 4.4) == pytest.approx(100 * 0.4 / 4.4)
+    with pytest.raises(RecordError):
+        model.error_pct(4.0, settling.FAILED_US)
+
+
+def duty_record(path, rate_khz, on_us, periods, on_amps=150e-6, sleep_amps=5e-9):
+    """en high for on_us each period after the lead, with the supply current stepping between two values."""
+    period = 1e3 / rate_khz
+    lines = [" ".join(["time", "v(en)", "v(vref)", "i(vsup)"])]
+    stop = model.LEAD_US + periods * period
+    steps = 20000
+    for index in range(steps + 1):
+        time_us = stop * index / steps
+        phase = time_us - model.LEAD_US
+        awake = 0 <= phase < periods * period and phase % period < on_us
+        lines.append(f"{time_us * 1e-6:.9e} {VDD if awake else 0.0} {1.2 if awake else 0.0} "
+                     f"{-(on_amps if awake else sleep_amps):.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return settling.read_columns(path, minimum_rows=10)
+
+
+def test_average_current_known_duty(tmp_path):
+    print("model: average supply current of a 10 kHz record with en high 10 us a period")
+    record = duty_record(tmp_path / "duty.dat", 10, 10.0, 3)
+    expected = 5e-9 + (150e-6 - 5e-9) * 10.0 / 100.0
+    assert model.average_current(record, 10, 3) == pytest.approx(expected, rel=0.01)
+
+
+def test_average_current_checks_the_record(tmp_path):
+    print("model: a record with the wrong number of wake-ups, or cut short, must fail")
+    record = duty_record(tmp_path / "duty.dat", 10, 10.0, 2)
+    with pytest.raises(RecordError):
+        model.average_current(record, 10, 3)
+    with pytest.raises(RecordError):
+        model.average_current(record, 10, 1)
+
+
+def test_enable_wave():
+    print("model: en of a duty-cycled deck")
+    wave = model.enable_wave(50, 9.0, 2)
+    assert wave.startswith("ven en_drive 0 pwl(0 0 20.0000u 0 20.0010u {vdd} 29.0000u {vdd}")
+    assert "40.0010u {vdd} 49.0000u {vdd} 49.0010u 0 60.0000u 0)" in wave
+    with pytest.raises(RecordError):
+        model.enable_wave(50, 25.0, 2)
+
+
+def test_sleep_current(tmp_path):
+    print("model: power-down current before the first wake-up")
+    record = duty_record(tmp_path / "duty.dat", 10, 10.0, 1, sleep_amps=3e-9)
+    assert model.sleep_current(record) == pytest.approx(3e-9, rel=1e-6)
+
+
+def test_model_stimulus_matches_the_wakeup_bench():
+    print("model: the model's wake-up deck drives and loads exactly as the wakeup bench does")
+    def stimulus(name):
+        lines = (ROOT / "benches" / name).read_text().splitlines()
+        return [line for line in lines if line.split()[:1] and line.split()[0] in ("vsup", "rsup", "ven", "ren", "cload", "rload", ".tran")]
+    assert stimulus("model_wakeup.sp") == stimulus("wakeup.sp")
+    assert len(stimulus("wakeup.sp")) == 7
+
+
+def test_parameters_refuse_a_dead_start():
+    print("model: a bias that never settles gives no model")
+    bias = {"bias_start_us": model.blocks.FAILED_US}
+    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2}
+    with pytest.raises(RecordError):
+        model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+
+
+def test_model_settles_as_its_equations(tmp_path):
+    print("model: with a near-90 degree margin the core settles as one time constant of 1/(2 pi ugf)")
+    assert OSDI.exists(), "the compiled model is missing: run make model"
+    card = model.model_card({"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": 0.5, "pull_slew": 2e6,
+                             "vtop_final": 1.25, "vbg_final": 1.2, "core_ugf": 1e6, "core_pm": 89.99,
+                             "buffer_ugf": 100e6, "buffer_pm": 89.99, "idd_on": 50e-6, "idd_sleep": 2e-9})
+    (tmp_path / "model_parameters.spice").write_text(f".param vdd={VDD}\n" + card)
+    lines = model.body(ROOT / "benches/model_wakeup.sp")
+    lines = [line.replace(".control", f".control\npre_osdi {OSDI}") for line in lines]
+    (tmp_path / "run.sp").write_text("felrefwake model test\n" + "\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and not model.failures(done.stdout + done.stderr)
+    result = dict(settling.figures(settling.read_record(tmp_path / "wakeup.dat")))
+    expected = 2.0 + math.log(0.75 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
+    assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
+    assert result["idd_on_ua"] == pytest.approx(50.0, rel=0.01)
+    assert result["vref_v"] == pytest.approx(1.2, rel=1e-4)
