@@ -11,7 +11,7 @@ CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty clean
 
 all: sizing gds model
 
@@ -80,6 +80,39 @@ crossings:
 		echo; echo "crossing $$corner"; \
 		$(SIGNOFF) sim -j $(JOBS) design/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || status=1; \
 	  done; exit $$status; } | tee doc/runs/crossings.txt
+
+# Record the output noise at each sign-off corner, and plot the densities
+noise: gds model
+	mkdir -p doc/runs doc/plots
+	{ echo "Output noise recorded by make noise: signoff sim design/characterise.toml noise --corner tt,slow,fast"; \
+	  $(SIGNOFF) sim -j $(JOBS) design/characterise.toml noise --corner tt,slow,fast --out build/characterise/noise; } | tee doc/runs/noise.txt
+	$(PYTHON) benches/plot_noise.py build/characterise/noise/spec doc/plots/noise.png
+
+# Record the enable levels; en_low runs at 125 C from its rows
+en_levels: gds model
+	mkdir -p doc/runs
+	{ echo "Enable levels recorded by make en_levels: signoff sim design/characterise.toml en_low en_high --corner tt,slow,fast"; \
+	  $(SIGNOFF) sim -j $(JOBS) design/characterise.toml en_low en_high --corner tt,slow,fast --out build/characterise/en_levels; } | tee doc/runs/en_levels.txt
+
+# Record the model's supply current against conversion rate, with the macro at 50 kHz
+duty: gds model
+	mkdir -p doc/runs doc/plots
+	{ echo "Duty-cycled supply current recorded by make duty: signoff sim design/characterise.toml duty --corner tt,slow,fast"; \
+	  $(SIGNOFF) sim -j $(JOBS) design/characterise.toml duty --corner tt,slow,fast --out build/characterise/duty; } | tee doc/runs/duty.txt
+	$(PYTHON) benches/plot_duty.py build/characterise/duty/spec/duty doc/plots/duty.png
+
+# Halve the bias current in a copy and check that the model follows the transistors
+BIAS_HALVED := build/bias_halved
+model_bias_halved: all
+	rm -rf $(BIAS_HALVED) && mkdir -p $(BIAS_HALVED)/build doc/runs
+	git ls-files -z | xargs -0 cp --parents -t $(BIAS_HALVED)
+	cp -r build/gds build/model $(BIAS_HALVED)/build/
+	cd $(BIAS_HALVED) && patch -p1 < tests/cases/bias_halved.patch
+	{ echo "Model against transistors with the bias current halved, recorded by make model_bias_halved"; \
+	  echo "design as it is:"; \
+	  $(SIGNOFF) sim signoff/felrefwake.toml model --corner tt --out build/bias_halved_run/design || exit 1; \
+	  echo; echo "bias current halved (tests/cases/bias_halved.patch):"; \
+	  cd $(BIAS_HALVED) && $(SIGNOFF) sim signoff/felrefwake.toml model --corner tt --out ../bias_halved_run/halved; } | tee doc/runs/model_bias_halved.txt
 
 clean:
 	rm -rf build
