@@ -60,16 +60,24 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - medium
      - The sleep bench wakes, runs 40 us, sleeps 50 us, then repeats the aborted
        wake-ups.
-     - sleep bench. The planted start-up fault is not covered yet: with the gate
-       clamp alone left out, the en-gated series NMOS still blocks the fight, so
-       the fault must be redefined.
+     - sleep bench. The plan's fault (the gate clamp alone left out) cannot fail
+       sleep_current, because the en-gated series NMOS still blocks the fight
+       (2.98 nA at tt). The planted fault ``bias_sense_clamp_on_vdd`` ties the
+       bias start-up's sense clamp to the wrong rail, so a static path opens in
+       power-down, and fails sleep_current at every corner (4.79 / 2.49 / 8.28 uA
+       at tt / slow / fast, 125 C).
    * - DR6
      - No block bench measured bias start-up or start-up release, so the model
        would either read the wakeup bench or miss by about 40 %.
      - medium
      - bias_start and core_start block benches feed the model, which never reads
        the wakeup bench's figures.
-     - Not covered yet (the model and its benches are pending).
+     - The model bench, which simulates bias_start, core_start, both loop
+       benches and the macro at each corner (model_wakeup row, 3.6 / 7.2 / 11.9 %
+       at tt / slow / fast). ``make model_bias_halved``
+       (``doc/runs/model_bias_halved.txt``) halves the bias current in a copy:
+       the transistors slow from 3.96 to 6.08 us and the model from 3.82 to
+       5.80 us at tt.
    * - DR7
      - A bias start-up that never lets go still meets ibias and the vbg window on
        the ramps.
@@ -84,8 +92,8 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - medium
      - Tap segments of 2 by 2 units, taps in the budget (printed by the sizing
        script), and a 300-sample make target.
-     - mismatch row (30 samples at tt, 5.17 mV); ``make mismatch300`` (4.80 mV);
-       the sizing script's budget (4.7 mV).
+     - mismatch row (30 samples at tt, 4.75 mV); ``make mismatch300`` (5.35 mV,
+       ``doc/runs/mismatch_300.txt``); the sizing script's budget (5.18 mV).
    * - DR9
      - The planted faults could not fail their rows.
      - medium
@@ -93,8 +101,11 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        sleep_current.
      - The planted fault ``pnp_group_of_seven`` fails vref_typ (1.165 V at tt).
        The drawn core follows the netlist's PNP roles, so the fault reaches the
-       extracted core too.
-       The start-up fault aimed at sleep_current is not covered yet.
+       extracted core too. The start-up fault is the sense clamp on the wrong rail
+       (see DR4), planted twice: ``bias_sense_clamp_on_vdd`` fails sleep_current,
+       and ``bias_sense_clamp_on_vdd_in_model`` fails the own row model_duty_1khz,
+       because the model takes its power-down current from the macro (model
+       current at 1 kHz 0.93 uA healthy, 5.61 uA with the slip, at tt).
    * - DR10
      - A divider set from a hand-calculated vtop gave 1.2086 V at typical.
      - low

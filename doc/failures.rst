@@ -187,3 +187,23 @@ Centroid bench gave no value
   because the command never read the extracted netlist. The measurement now holds
   every device group's count in the GDS to the extracted netlist, so the figures
   belong to the circuit that is signed off.
+
+Behavioural model (model/felrefwake.va)
+---------------------------------------
+
+Core loop as two poles
+  The first model placed a second pole so that an integrator gave the core loop's
+  measured crossover and phase margin. It overshot by about 5 % of its step and
+  then undershot by about the whole 0.1 % band, so it settled late: 11.9, 9.8 and
+  24.5 % slower than the transistors at tt, slow and fast. The loop gain falls at
+  20 dB a decade up to 1 MHz while its phase falls in proportion to frequency, as
+  behind a delay of about 150 ns, and the transistors' step overshoots by under
+  2 % at tt. The model now takes the excess phase at crossover as a delay, made
+  of four equal lags, and lands within 3.6, 7.2 and 11.9 %.
+
+Slope after the release taken as a slew limit
+  vtop's slope from 85 to 95 % of its final value after the start-up lets go
+  (0.39 V/us at tt) was tried as a slew limit on the core loop. It made the model
+  11 to 12 % slow at every corner, because in that range the slope is what the
+  linear loop gives for the error it sees, not a limit. The core bench still
+  prints the slope, and the model does not use it.

@@ -32,7 +32,9 @@ every high-impedance node, so each wake-up starts from the same state.
 
 The figures below come from `make record`, which runs the same `signoff run` as
 `make check` on this tree and writes `doc/runs/signoff.txt` and
-`doc/runs/signoff_fw_core.txt`. The macro is simulated with its drawn core extracted
+`doc/runs/signoff_fw_core.txt`. The two model rows compare the behavioural model
+(`model/felrefwake.va`, parameters from block benches at the same corner) with the
+transistors; every other row is the transistors'. The macro is simulated with its drawn core extracted
 by Magic (capacitance only) and the other four cells as schematics with estimated
 wire loads, which signoff reports as "schematic" because not every block is drawn.
 Corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
@@ -55,7 +57,8 @@ row is held at 125 C at every corner.
 | Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.71 | 1.47 | met |
 | Core output after both supply ramps | 1.164 to 1.236 V | 1.2001 | 1.1964 | 1.1956 | met |
 | Wake-up after 1 ms of sleep less that from power-down, at -40 and 125 C (own row) | -0.1 to 0.1 us | below 1 ns | below 1 ns | below 1 ns | met |
-| Model wake-up against transistors | at most 20 % | | | | pending, no model yet |
+| Model wake-up against transistors (model 3.82 / 4.68 / 3.32 us) | at most 20 % | 3.6 | 7.2 | 11.9 | met |
+| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.93 | 0.79 | 1.18 | met |
 | Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.9 | 11.7 | 16.4 | missed |
 | Box drift at typical (stretch) | at most 35 ppm/C | 24.4 | | | met |
 
@@ -69,6 +72,12 @@ errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netg
 | vtop at which the sense nodes balance | 1.20 to 1.28 V | 1.2353 | 1.2317 | 1.2312 | met |
 | Worst centroid offset of a matched set (own row) | at most 1 um | 0.12 | | | met |
 
+The model's average supply current against conversion rate (1 to 50 kHz, `en`
+high for the wake-up plus 5 us) is 0.93 uA at 1 kHz and 46.6 uA at 50 kHz at tt,
+and the macro itself draws 45.0 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
+The output noise from 10 Hz to 1 MHz is 0.60 to 0.89 mV rms, 50 to 74 % of the
+0.1 % settling band (`make noise`, `doc/runs/noise.txt`).
+
 A 300-sample run of the mismatch bench with the extracted core (`make mismatch300`,
 recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.35 mV. The corner
 crossings (`make crossings`, `doc/runs/crossings.txt`) kept every binding row met.
@@ -78,37 +87,49 @@ The datasheet is in `doc/datasheet.rst`, the design review in
 
 ## Build and check
 
-You need ngspice, Magic, netgen, KLayout, Python 3 with pytest, matplotlib, gdstk
-and the klayout module, and `signoff`, the project's sign-off tool, on your PATH.
-`signoff` is needed for every check, and only a last line of `SIGNOFF PASS` from it
-is signed off. `.ci/run` installs the Python packages and runs the same commands as
-CI.
+You need ngspice, OpenVAF, Magic, netgen, KLayout and `signoff`, the project's
+sign-off tool, on your PATH. `signoff` is needed for every check, and only a last
+line of `SIGNOFF PASS` from it is signed off. On a fresh machine these two commands
+do all the set-up (the Python packages, the gm/ID tables, the sizing check, the
+drawn core and the compiled model):
 
 ```
-make wakeup   # draws the core, runs one wake-up at tt and writes build/plots/wakeup_tt.png, in seconds
-make check    # gm/ID tables, sizing check, the tests, then signoff run on every configuration in signoff/
+python3 -m pip install pytest matplotlib gdstk klayout
+make all
 ```
 
-`make check` ends with the verdict of `signoff run` for `signoff/felrefwake.toml`
-and `signoff/fw_core.toml`. `SIGNOFF OPEN` means that every failing item is on the
-pending list, `signoff/pending`, which CI prints. Today the model row, the model
-and its block benches, the start-up fault, the datasheet's model figures and trim
-stand there.
+Then:
+
+```
+make wakeup   # draws the core, compiles the model, runs one wake-up at tt and writes build/plots/wakeup_tt.png, in seconds
+make check    # the tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Python packages and runs `make wakeup` and `make check`, as
+CI does. `make check` ends with the verdict of `signoff run` for
+`signoff/felrefwake.toml` and `signoff/fw_core.toml`. `SIGNOFF OPEN` means that
+every failing item is on the pending list, `signoff/pending`, which CI prints.
+Today only trim, which the specification leaves to later work, and the missed
+stretch goal stand there.
 
 Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
-`make layout_plot` its picture in `doc/plots/`, `make record` renews the sign-off
-records in `doc/runs/`, `make plots` the datasheet's curves in `doc/plots/`,
+`make model` compiles the model, `make layout_plot` draws the core's picture in
+`doc/plots/`, `make record` renews the sign-off records in `doc/runs/`, `make plots`
+the datasheet's wake-up, drift and rejection curves, `make duty`, `make noise` and
+`make en_levels` the characterisation of `design/characterise.toml`,
+`make model_bias_halved` the model check with the bias current halved,
 `make mismatch300` the 300-sample mismatch record, and `make crossings` the corner
-crossings of `design/crossings.toml`, which run outside CI. Every file in
-`doc/runs/` and `doc/plots/` is written by one of these targets.
+crossings of `design/crossings.toml`. All of these run outside CI, and every file in
+`doc/runs/` and `doc/plots/` is written by one of them.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | the top level `felrefwake.spice` and one file per leaf cell (`fw_core.spice` is typed out by `gen_fw_core.py`) |
-| design/ | gm/ID table generation, the sizing script and the crossing corners |
-| benches/ | the ngspice testbenches, the wake-up settling measurement and the plot scripts |
+| design/ | gm/ID table generation, the sizing script, the crossing corners and the characterisation configuration |
+| benches/ | the ngspice testbenches, the block and settling measurements, the model bench and the plot scripts |
+| model/ | the Verilog-A behavioural model |
 | signoff/ | the locked limits, both configurations and the pending list |
 | layout/ | the gdstk script of the drawn core, its plot and the centroid measurement |
 | tests/ | tests of the measurements and the sizing, test cases and planted faults |
