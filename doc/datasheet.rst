@@ -165,7 +165,8 @@ bench. The power-down current is taken at 125 C at every corner.
      - 11.9
 
 The enabled current at slow and fast comes from the macro's wake-up that the
-model bench simulates in the same run. It follows the constant-gm bias, which rises
+model bench simulates at each corner (printed as idd_on_ua in
+``doc/runs/duty.txt``). It follows the constant-gm bias, which rises
 with the resistor and transistor corners, so expect about 1.5 times the typical
 current at fast and 0.7 times at slow. The limit is specified at tt alone. At ff,
 1.62 V and 125 C it is 86 uA (``make crossings``).

@@ -85,6 +85,26 @@ The enabled current, which binds at tt alone, is 86 uA at ff, 1.62 V and 125 C t
 The datasheet is in `doc/datasheet.rst`, the design review in
 `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project, and each must fail its row at some corner. Figures are at tt / slow / fast
+from the fault runs of `make record`, whose worst value and range
+`doc/runs/signoff.txt` keeps (each corner's value is in the run's logs under
+`build/signoff/felrefwake/faults/`).
+
+| Fault | Slip | Row | Healthy | With the slip |
+|---|---|---|---|---|
+| pnp_group_of_seven | 7 Q2 units where 8 are meant | vref_typ | 1.2001 V | 1.1652 V at tt |
+| bias_release_tied_off | the gate of the bias start-up's release sense tied to vss | bias_start_fast | 1.00 / 0.71 / 1.47 uA | 0 uA at every corner |
+| pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 64.0 / 59.6 / 74.8 dB | 0 dB at tt |
+| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 4.20 / 3.94 / 4.73 nA | 4793 / 2486 / 8280 nA |
+| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.93 / 0.79 / 1.18 uA | 5.61 / 2.78 / 9.38 uA |
+
+The drawn core has its own layout fault, q1_swapped_with_q2 (Q1 one pitch off the
+array centre), which moves the worst centroid offset from 0.12 to 7.2 um
+(`doc/runs/signoff_fw_core.txt`).
+
 ## Build and check
 
 You need ngspice, OpenVAF, Magic, netgen, KLayout and `signoff`, the project's
