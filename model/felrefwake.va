@@ -49,6 +49,7 @@ module felrefwake(vdd, vss, en, vref);
         awake = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
 
         // time since en rose, reset by the power-down clamps
+        // Leak the timer away over 1 s, so that an operating point with en high has a solution.
         I(on_time) <+ state_farads * ddt(V(on_time));
         I(on_time) <+ -state_farads * (awake * 1e6 - (1 - awake) * V(on_time) / clamp_time - V(on_time));
         time_on = max(V(on_time), 0) * 1e-6;
