@@ -113,8 +113,20 @@ Start-up hysteresis
 Supply rejection at 100 kHz
   A MIM capacitor of 0.13 or 0.5 pF from vdd to g2, meant to make g2 follow the
   supply, left psrr_100khz at 13.9 dB at tt (and 11.7 dB at slow), cost 0.2 us of
-  wake-up and 1 deg of phase margin, and was not kept. The rejection at 100 kHz
-  is the core loop's gain there.
+  wake-up and 1 deg of phase margin, and was not kept. The Miller capacitor (1.24
+  pF from g2 to vtop) keeps most of g2's capacitance off vdd, so a small capacitor
+  to vdd barely moves xmp5's gate-source voltage, and the loop's gain at 100 kHz
+  (about 13 dB) is all the rejection left.
+
+  A third attempt, in a copy of the project, returned the compensation to vdd:
+  16 pF of MIM from g2 through 20 kOhm to vdd in place of the Miller capacitor,
+  xmp5 at 160/1 for a lower output conductance, a keeper three times wider, and a
+  start-up that pulls g2 through a switched copy of xmp5 so that g2 stops at its
+  working level. psrr_100khz reached 40.0 / 38.8 / 43.5 dB at tt / slow / fast with
+  the other rows met, but the wake-up grew from 3.96 / 5.05 / 2.97 us to
+  5.70 / 7.54 / 4.55 us, the peak of vref at slow rose to 1.224 V, and the
+  capacitor takes about 8,000 um2. It changes the architecture, which needs its
+  own review, and it spends the main figure on a stretch row, so it was not kept.
 
 Output buffer (fw_buffer)
 -------------------------
