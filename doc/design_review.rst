@@ -235,7 +235,8 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        to g2 left psrr_100khz at 13.9 dB at tt, so the supply must be held
        within the settling band during a conversion, as the datasheet states.
        Compensation returned to vdd reached 40 dB in a copy but slowed the
-       wake-up to 7.5 us at slow and was not kept (doc/failures.rst).
+       wake-up to 7.5 us at slow and was not kept (Design failures, Supply
+       rejection at 100 kHz).
      - Not covered by a row. The psrr_100khz stretch row prints the same
        weakness at every corner.
    * - R4-2
