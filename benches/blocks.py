@@ -73,7 +73,7 @@ def core_start(record):
     release = first_time(times, gate, supply / 2, False, start)
     if release is None:
         raise RecordError("the start-up never lets go")
-    index = next(index for index, time in enumerate(times) if time >= release)
+    index = next((index for index, time in enumerate(times) if time >= release), len(times) - 1)
     vtop_release = vtop[index]
     if not 0 < vtop_release < vtop_final:
         raise RecordError(f"vtop is {vtop_release:g} V at the release")

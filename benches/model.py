@@ -72,8 +72,7 @@ class Corner:
             self.header = Path(environment["SIGNOFF_HEADER"])
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
             self.folder = Path(environment["SIGNOFF_DIR"])
-            self.vdd = float(environment["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
+        except KeyError as error:
             raise SimulationError(f"no corner to run at ({error}); run through signoff") from None
         for path in (self.header, self.netlist):
             if not path.exists():
@@ -279,7 +278,7 @@ def main():
     try:
         corner = Corner(os.environ)
         figures = wakeup(corner) if arguments.task == "wakeup" else duty(corner)
-    except (SimulationError, RecordError, StopIteration) as error:
+    except (SimulationError, RecordError) as error:
         sys.exit(f"model: {error}")
     for name, value in figures.items():
         if not math.isfinite(value):
