@@ -24,11 +24,13 @@ def columns(path):
 
 
 def save(figure, path, note):
+    """Write a figure with its source noted in the corner."""
     figure.text(0.99, 0.01, note, ha="right", va="bottom", fontsize=6, color="gray")
     figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
-    print(f"plot_datasheet: wrote {path}")
+    print(f"{Path(sys.argv[0]).stem}: wrote {path}")
 
 
 def curves(runs, bench, x_name, y_name, path, note, labels, logarithmic):

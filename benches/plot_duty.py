@@ -5,12 +5,8 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow": "ss, 1.62 V, -40 C", "fast": "ff, 1.98 V, 125 C"}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_datasheet import CORNERS, plt, save  # noqa: E402
 
 
 def curve(path):
@@ -47,13 +43,7 @@ def main():
     axis.set_title("felrefwake duty-cycled supply current, 5 pF and 20 kOhm load", fontsize=9)
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3, which="both")
-    figure.text(0.99, 0.01, "model from block benches; transistors with the extracted core; make duty",
-                ha="right", va="bottom", fontsize=6, color="gray")
-    figure.tight_layout()
-    arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.png)
-    print(f"plot_duty: wrote {arguments.png}")
-
+    save(figure, arguments.png, "model from block benches; transistors with the extracted core; make duty")
 
 if __name__ == "__main__":
     main()

@@ -5,15 +5,9 @@ import math
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import settling  # noqa: E402
-
-CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow": "ss, 1.62 V, -40 C", "fast": "ff, 1.98 V, 125 C"}
+from plot_datasheet import CORNERS, plt, save  # noqa: E402
 
 
 def density(path):
@@ -52,15 +46,7 @@ def main():
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
 
-    # Save with the source noted
-    figure.text(0.99, 0.01, "schematic with the extracted core, ngspice .noise", ha="right", va="bottom",
-                fontsize=6, color="gray")
-    figure.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png)
-    plt.close(figure)
-    print(f"plot_noise: wrote {png}")
-
+    save(figure, png, "schematic with the extracted core, ngspice .noise")
 
 if __name__ == "__main__":
     main()
