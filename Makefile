@@ -7,17 +7,17 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
-CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow
+CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow trim
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty drawings clean
 
 all: sizing gds model
 
 gds: build/gds/fw_core.gds
 
-build/gds/fw_core.gds: layout/fw_core_layout.py spice/gen_fw_core.py
+build/gds/fw_core.gds: layout/fw_core_layout.py layout/primitives.py spice/gen_fw_core.py
 	$(PYTHON) layout/fw_core_layout.py
 
 model: $(MODEL)
@@ -57,6 +57,7 @@ check: test
 		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
+# Record both sign-off runs, with the centroid measurement's full log for the drawn core
 record: all
 	mkdir -p doc/runs
 	{ echo "Sign-off run recorded by make record: signoff run -v signoff/felrefwake.toml, then each row's value at each corner"; \
@@ -64,7 +65,9 @@ record: all
 	  echo; cat build/signoff/felrefwake/spec/values.csv; exit $$status; } > doc/runs/signoff.txt
 	{ echo "Sign-off run recorded by make record: signoff run -v signoff/fw_core.toml, then each row's value at each corner"; \
 	  $(SIGNOFF) run -v -j $(JOBS) signoff/fw_core.toml; status=$$?; \
-	  echo; cat build/signoff/fw_core/spec/values.csv; exit $$status; } > doc/runs/signoff_fw_core.txt
+	  echo; cat build/signoff/fw_core/spec/values.csv; \
+	  echo; echo "Log of the centroid measurement on the drawn core:"; cat build/signoff/fw_core/spec/centroid/tt/command.log; \
+	  exit $$status; } > doc/runs/signoff_fw_core.txt
 
 mismatch300: all
 	mkdir -p doc/runs
@@ -78,7 +81,7 @@ crossings:
 	  status=0; \
 	  for corner in $(CROSSINGS); do \
 		echo; echo "crossing $$corner"; \
-		$(SIGNOFF) sim -j $(JOBS) design/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || status=1; \
+		$(SIGNOFF) sim -j $(JOBS) design/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
 	  done; exit $$status; } | tee doc/runs/crossings.txt
 
 # Record the output noise at each sign-off corner, and plot the densities
@@ -113,6 +116,21 @@ model_bias_halved: all
 	  $(SIGNOFF) sim signoff/felrefwake.toml model --corner tt --out build/bias_halved_run/design || exit 1; \
 	  echo; echo "bias current halved (tests/cases/bias_halved.patch):"; \
 	  cd $(BIAS_HALVED) && $(SIGNOFF) sim signoff/felrefwake.toml model --corner tt --out ../bias_halved_run/halved; } | tee doc/runs/model_bias_halved.txt
+
+# Compare the redrawn core with the first drawing, the last landed tree without trim, at tt
+FIRST_DRAWING ?= 1cda927
+DRAWING_BENCHES := wakeup drift mismatch
+drawings: all
+	rm -rf build/first_drawing && mkdir -p build/first_drawing doc/runs
+	git archive $(FIRST_DRAWING) | tar -x -C build/first_drawing
+	$(MAKE) -C build/first_drawing gds model
+	{ echo "Redrawn core against the first drawing, recorded by make drawings at tt, mismatch over 30 samples"; \
+	  echo; echo "first drawing, tree $(FIRST_DRAWING) (no trim, output tap vbg):"; \
+	  cd build/first_drawing && $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --out ../drawings/first || exit 1; cd ../..; \
+	  echo; echo "redrawn core, this tree (trim at code 32):"; \
+	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --out build/drawings/redrawn || exit 1; \
+	  echo; echo "this tree with fw_core as its schematic, for the share of the drawing itself:"; \
+	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --schematic --out build/drawings/schematic; } | tee doc/runs/drawings.txt
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ xsu_switch vdd ib_su 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xsu_clamp ib_su enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads of the top level
-cw_enb enb 0 20f
+cw_enb enb 0 25f
 cw_ib_amp ib_amp 0 10f
 cw_ib_buf ib_buf 0 10f
 cw_ib_su ib_su 0 5f

@@ -65,7 +65,8 @@ def core_start(record):
     times, vtop, g2, gate = record["time"], record["v(vtop)"], record["v(g2)"], record["v(ib_su)"]
     start, end = enable_edge(record), times[-1]
     vtop_final = mean(times, vtop, end - FINAL_SPAN, end)
-    vbg_final = mean(times, record["v(vbg)"], end - FINAL_SPAN, end)
+    vsel_final = mean(times, record["v(vsel)"], end - FINAL_SPAN, end)
+    vtrim_final = mean(times, record["v(vtrim)"], end - FINAL_SPAN, end)
     g2_final = mean(times, g2, end - FINAL_SPAN, end)
     supply = max(record["v(en)"])
 
@@ -98,13 +99,14 @@ def core_start(record):
             ("g2_pull_slew_v_per_us", 0.6 * (supply - top) / (g2_low - g2_high) * 1e-6),
             ("vtop_slew_v_per_us", (LOOP_TO - LOOP_FROM) * vtop_final / (loop_high - loop_low) * 1e-6),
             ("vtop_v", vtop_final),
-            ("vbg_v", vbg_final),
+            ("vbg_v", vsel_final),
+            ("vtrim_v", vtrim_final),
             ("g2_v", g2_final)]
 
 
 BENCHES = {
     "bias_start": (bias_start, ["v(en)", "i(vbias_meter)", "i(vstart_meter)"]),
-    "core_start": (core_start, ["v(en)", "v(vtop)", "v(g2)", "v(ib_su)", "v(vbg)"]),
+    "core_start": (core_start, ["v(en)", "v(vtop)", "v(g2)", "v(ib_su)", "v(vsel)", "v(vtrim)"]),
 }
 
 

@@ -3,6 +3,7 @@ felrefwake output buffer loop gain in unity gain
 .include ../spice/fw_startup.spice
 .include ../spice/fw_erramp.spice
 .include ../spice/fw_core.spice
+.include ../spice/fw_trim.spice
 .include ../spice/fw_buffer.spice
 
 * supply and enable
@@ -11,24 +12,29 @@ rsup vsup vdd 1
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * leaf cells wired as in the top level
 xbias vdd 0 en enb ib_amp ib_buf ib_su fw_bias
 xstartup vdd 0 en enb ib_su vtop g2 fw_startup
 xerramp vdd 0 en enb ib_amp d1 d2 tail g2 vtop fw_erramp
-xcore vtop vbg d1 d2 tail 0 fw_core
-xbuffer vdd 0 en enb ib_buf vbg inm out fw_buffer
+xcore vtop vtrim d1 d2 tail 0 fw_core
+xtrim vdd 0 enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
+xbuffer vdd 0 en enb ib_buf vsel inm out fw_buffer
 
 * estimated wire loads
-cw_enb enb 0 20f
+cw_enb enb 0 25f
 cw_ib_amp ib_amp 0 10f
 cw_ib_buf ib_buf 0 10f
 cw_ib_su ib_su 0 5f
-cw_vtop vtop 0 15f
+cw_vtop vtop 0 20f
 cw_g2 g2 0 5f
 cw_d1 d1 0 5f
 cw_d2 d2 0 5f
 cw_tail tail 0 5f
-cw_vbg vbg 0 10f
+cw_vtrim vtrim 0 10f
+cw_vsel vsel 0 10f
 cw_out out 0 20f
 
 * load
@@ -43,7 +49,7 @@ iprobe 0 inm dc 0 ac 0
 op
 
 * print the operating point
-let inp_v = v(vbg)
+let inp_v = v(vsel)
 let out_v = v(out)
 let gate2_v = v(xbuffer.gate2)
 let sense_v = abs(v(xcore.sa) - v(xcore.sb))

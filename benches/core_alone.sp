@@ -10,12 +10,10 @@ vd1 d1 0 {vdd - 0.3}
 vd2 d2 0 {vdd - 0.3}
 itail tail 0 4u
 
-* buffer input device on vbg, as drawn in fw_buffer
-vbuffer buffer_drain 0 {vdd}
-xmbuffer buffer_drain vbg buffer_tail 0 sky130_fd_pr__nfet_01v8 w=9.50 l=8.00 ad=2.755 as=2.755 pd=19.58 ps=19.58
-ibuffer buffer_tail 0 3.94u
-
-xdut vtop vbg d1 d2 tail 0 fw_core
+* vtrim carries the divider alone. The trim string spans the upper part in
+* parallel, which changes the current drawn from vtop but not the vtop at which
+* the sense nodes balance.
+xdut vtop vtrim d1 d2 tail 0 fw_core
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include ../spice/fw_startup.spice
 .include ../spice/fw_erramp.spice
 .include ../spice/fw_core.spice
+.include ../spice/fw_trim.spice
 .include ../spice/fw_buffer.spice
 
 * supply and enable
@@ -12,28 +13,33 @@ vground vss 0 0
 venable en_source 0 {vdd}
 renable en_source en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * macro cells, loop cut at vtop
 xbias vdd vss en enb ib_amp ib_buf ib_su fw_bias
 xstartup vdd vss en enb ib_su vtop g2 fw_startup
 xerramp vdd vss en enb ib_amp d1 d2 tail g2 vtop_amp fw_erramp
-xcore vtop vbg d1 d2 tail vss fw_core
-xbuffer vdd vss en enb ib_buf vbg vref vref fw_buffer
+xcore vtop vtrim d1 d2 tail vss fw_core
+xtrim vdd vss enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
+xbuffer vdd vss en enb ib_buf vsel vref vref fw_buffer
 
 * voltage and current probes
 vprobe vtop_amp vtop dc 0 ac 1
 iprobe 0 vtop dc 0 ac 0
 
 * estimated wire loads
-cw_enb enb vss 20f
+cw_enb enb vss 25f
 cw_ib_amp ib_amp vss 10f
 cw_ib_buf ib_buf vss 10f
 cw_ib_su ib_su vss 5f
-cw_vtop vtop vss 15f
+cw_vtop vtop vss 20f
 cw_g2 g2 vss 5f
 cw_d1 d1 vss 5f
 cw_d2 d2 vss 5f
 cw_tail tail vss 5f
-cw_vbg vbg vss 10f
+cw_vtrim vtrim vss 10f
+cw_vsel vsel vss 10f
 cw_vref vref vss 20f
 
 * output load
@@ -42,14 +48,14 @@ cload vref vss 5p
 
 .control
 set num_threads=1
-save v(xcore.sa) v(xcore.sb) v(vtop) v(vtop_amp) v(vbg) v(vref) v(d1) v(d2) v(tail) v(g2) i(vprobe)
+save v(xcore.sa) v(xcore.sb) v(vtop) v(vtop_amp) v(vsel) v(vref) v(d1) v(d2) v(tail) v(g2) i(vprobe)
 
 * operating point with both start-ups acting in dc
 op
 let op_sa = v(xcore.sa)
 let op_sb = v(xcore.sb)
 let op_vtop = v(vtop)
-let op_vbg = v(vbg)
+let op_vsel = v(vsel)
 let op_vref = v(vref)
 let op_d1 = v(d1)
 let op_d2 = v(d2)
@@ -64,7 +70,7 @@ end
 echo "sa_v = $&op_sa"
 echo "sb_v = $&op_sb"
 echo "vtop_v = $&op_vtop"
-echo "vbg_v = $&op_vbg"
+echo "vsel_v = $&op_vsel"
 echo "vref_v = $&op_vref"
 echo "d1_v = $&op_d1"
 echo "d2_v = $&op_d2"

@@ -7,8 +7,12 @@ rsup vsup vdd 1
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+.csparam trim_code = {code}
+
 * macro and load
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 
@@ -47,7 +51,10 @@ meas dc vref_swept find v(vref) at=$&tran1.corner_temperature
 
 * The sweep must agree with the started transient, because a dc sweep can follow a false solution with sa equal to sb.
 let sweep_error_v = abs(vref_swept - tran1.vref_started)
-let regulating = (sense_worst_v lt 1e-3) and (vref_min gt 1.164) and (vref_max lt 1.236) and (sweep_error_v lt 1e-3)
+
+* Move the output window with the trim code, by the loaded step of 1.071 mV, so that codes 0 and 63 are judged too.
+let window_shift = (trim_code - 32) * 1.071e-3
+let regulating = (sense_worst_v lt 1e-3) and (vref_min gt 1.164 + window_shift) and (vref_max lt 1.236 + window_shift) and (sweep_error_v lt 1e-3)
 
 * box method, or a failing value where the loop does not regulate
 let box = (vref_max - vref_min) / vref_mean / 165 * 1e6

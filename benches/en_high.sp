@@ -12,8 +12,11 @@ ven en_drive 0 pwl(0 0
 + 122u 0 122.001u {vdd - 0.36} 162u {vdd - 0.36})
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * load the macro
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 

@@ -7,8 +7,11 @@ rsup vsup vdd 1
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vdd} 27u {vdd} 27.001u 0 1027u 0 1027.001u {vdd} 1052u {vdd})
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * macro and load
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 

@@ -16,6 +16,7 @@ from settling import RecordError  # noqa: E402
 
 BENCHES = ROOT / "benches"
 TOP_LEVEL = ROOT / "spice/felrefwake.spice"
+TRIM_PINS = "trim5 trim4 trim3 trim2 trim1 trim0"
 RATES_KHZ = [1, 2, 5, 10, 20, 50]
 CONVERSION_US = 5.0
 FAULT_RATE_KHZ = 1
@@ -26,6 +27,7 @@ LEAD_US = 20.0
 SLEEP_SPAN = 5e-6
 SLEEP_GUARD = 0.1e-6
 MINUTES = 20
+TAP_TOLERANCE = 0.5e-3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
@@ -53,10 +55,22 @@ def failures(text):
 
 
 def body(path):
-    """A deck's lines after its title, without its own cell includes and end card."""
-    lines = Path(path).read_text().splitlines()[1:]
-    return [line for line in lines
-            if not line.lower().startswith(".include ../spice/") and line.strip().lower() != ".end"]
+    """A deck's lines after its title, without its own cell includes and end card.
+
+    An include of a file beside the deck is made absolute, because the deck runs in
+    another folder. Others (the model card) are written into the run's folder.
+    """
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if line.lower().startswith(".include ../spice/") or line.strip().lower() == ".end":
+            continue
+        beside = path.parent / words[1].strip('"') if words[:1] == [".include"] and len(words) == 2 else None
+        if beside is not None and beside.is_file():
+            line = f'.include "{beside.resolve()}"'
+        lines.append(line)
+    return lines
 
 
 def top_level():
@@ -130,13 +144,18 @@ def parameters(bias, core, core_loop, buffer_loop, idd_on, idd_sleep):
         raise RecordError("the core start-up figures give no rise of vtop")
     if idd_on <= 0 or idd_sleep < 0:
         raise RecordError(f"supply currents of {idd_on:g} A on and {idd_sleep:g} A asleep")
+
+    # The model places code 32 half way up the string, so the core's own tap must lie there
+    midpoint = (core["vtrim_v"] + core["vtop_v"]) / 2
+    if not 0 < core["vtrim_v"] < core["vtop_v"] or abs(core["vbg_v"] - midpoint) > TAP_TOLERANCE:
+        raise RecordError(f"code 32 gives {core['vbg_v']:g} V where the string's midpoint is {midpoint:g} V")
     return {
         "bias_start": bias["bias_start_us"] * 1e-6,
         "release_time": core["release_us"] * 1e-6,
         "vtop_release": core["vtop_release_v"],
         "pull_slew": core["pull_slew_v_per_us"] * 1e6,
         "vtop_final": core["vtop_v"],
-        "vbg_final": core["vbg_v"],
+        "vtrim_final": core["vtrim_v"],
         "core_ugf": core_loop[0],
         "core_pm": core_loop[1],
         "buffer_ugf": buffer_loop[0],
@@ -175,10 +194,10 @@ def enable_wave(rate_khz, on_us, periods):
 def duty_lines(rate_khz, on_us, periods, macro):
     """A duty-cycled deck: the wakeup bench's supply, enable source and load, with the macro or the model."""
     period = 1e3 / rate_khz
-    dut = "xdut vdd 0 en vref felrefwake" if macro else "nmodel vdd 0 en vref fw_model"
+    dut = f"xdut vdd 0 en {TRIM_PINS} vref felrefwake" if macro else f"nmodel vdd 0 en {TRIM_PINS} vref fw_model"
     return ([] if macro else [".include model_parameters.spice"]) + [
         "vsup vsup 0 {vdd}", "rsup vsup vdd 1", enable_wave(rate_khz, on_us, periods), "ren en_drive en 1k",
-        dut, "cload vref 0 5p", "rload vref 0 20k",
+        f'.include "{BENCHES / "trim_pins.inc"}"', dut, "cload vref 0 5p", "rload vref 0 20k",
         ".save v(en) v(vref) i(vsup)",
         f".tran {min(period / 2000, 0.02):.4g}u {LEAD_US + periods * period:.4f}u 0 {min(period / 200, 0.05):.4g}u",
         ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata duty.dat v(en) v(vref) i(vsup)", ".endc"]

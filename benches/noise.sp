@@ -11,8 +11,11 @@ rsup vsup vdd 1
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * load the macro
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 
@@ -45,6 +48,9 @@ let temp_k = v(temperature) + 273.15
 * run the output noise, 40 points a decade, with each device's share
 noise v(vref) vsup dec 40 10 1meg 1
 let rms_uv = onoise_total * 1e6
+
+* write every device's share for the noise_share script
+print all > noise_parts.txt
 
 * take the bias resistor's thermal noise at vref
 let rbias_noise_uv = "onoise_total_r.xdut.xbias.xrbias.x0.rbody_thermal" * 1e6

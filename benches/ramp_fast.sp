@@ -6,8 +6,11 @@ vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vdd 1
 ren vdd en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * load the macro
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 
@@ -19,7 +22,7 @@ estart start_copy 0 xdut.xbias.rstart 0 1
 vstart_meter start_copy start_replica 0
 xrstart_replica start_replica 0 0 sky130_fd_pr__res_high_po_0p69 l=42.00
 
-.save v(vdd) v(vref) v(xdut.vbg) v(xdut.vtop) i(vbias_meter) i(vstart_meter)
+.save v(vdd) v(vref) v(xdut.vsel) v(xdut.vtop) i(vbias_meter) i(vstart_meter)
 * Integrate with gear, because trapezoidal integration rings from step to step in the bias loop at -40 C.
 .options method=gear
 .tran 5n 40u 0 20n
@@ -34,28 +37,28 @@ meas tran ibias_mean avg i(vbias_meter) from=$&tfrom to=$&tend
 meas tran ibias_top max i(vbias_meter) from=$&tfrom to=$&tend
 meas tran ibias_bottom min i(vbias_meter) from=$&tfrom to=$&tend
 meas tran startup_mean avg i(vstart_meter) from=$&tfrom to=$&tend
-meas tran vbg_mean avg v(xdut.vbg) from=$&tfrom to=$&tend
-meas tran vbg_top max v(xdut.vbg) from=$&tfrom to=$&tend
-meas tran vbg_bottom min v(xdut.vbg) from=$&tfrom to=$&tend
+meas tran vsel_mean avg v(xdut.vsel) from=$&tfrom to=$&tend
+meas tran vsel_top max v(xdut.vsel) from=$&tfrom to=$&tend
+meas tran vsel_bottom min v(xdut.vsel) from=$&tfrom to=$&tend
 meas tran vref_v avg v(vref) from=$&tfrom to=$&tend
 
-* follow vbg from its first entry into the window once the supply is up
+* follow vsel from its first entry into the window once the supply is up
 * Start 10 ns after the crossing, because the crossing sample itself sits on the limit.
-meas tran entry when v(xdut.vbg)=1.164 rise=1
+meas tran entry when v(xdut.vsel)=1.164 rise=1
 let entry = entry + 10n
 let ramp_end = 1u
 let watch = entry
 if ramp_end gt entry
   let watch = ramp_end
 end
-meas tran vbg_lowest min v(xdut.vbg) from=$&watch to=$&tend
-meas tran vbg_highest max v(xdut.vbg) from=$&watch to=$&tend
+meas tran vsel_lowest min v(xdut.vsel) from=$&watch to=$&tend
+meas tran vsel_highest max v(xdut.vsel) from=$&watch to=$&tend
 
 let startup_na = startup_mean * 1e9
 let startup_pct = 100 * startup_mean / ibias_mean
 let ibias_ripple_pct = 100 * (ibias_top - ibias_bottom) / ibias_mean
-let vbg_ripple_mv = 1000 * (vbg_top - vbg_bottom)
-print startup_na startup_pct ibias_ripple_pct vbg_ripple_mv vbg_lowest vbg_highest
+let vsel_ripple_mv = 1000 * (vsel_top - vsel_bottom)
+print startup_na startup_pct ibias_ripple_pct vsel_ripple_mv vsel_lowest vsel_highest
 
 * fail the bias figure while the start-up injects or the current still moves
 let bias_settled = (startup_pct lt 1) and (ibias_ripple_pct lt 1)
@@ -63,15 +66,16 @@ let ibias_ua = bias_settled * ibias_mean * 1e6
 print ibias_ua
 
 * fail the core figure on ripple, or print the extreme that left the window after entry
-let vbg_v = vbg_mean
-if vbg_ripple_mv ge 1
+* The figure keeps its name vbg_v and reads vsel, the trimmed core output that the buffer copies.
+let vbg_v = vsel_mean
+if vsel_ripple_mv ge 1
   let vbg_v = 0
 end
-if vbg_highest gt 1.236
-  let vbg_v = vbg_highest
+if vsel_highest gt 1.236
+  let vbg_v = vsel_highest
 end
-if vbg_lowest lt 1.164
-  let vbg_v = vbg_lowest
+if vsel_lowest lt 1.164
+  let vbg_v = vsel_lowest
 end
 print vbg_v vref_v
 .endc

@@ -15,8 +15,11 @@ ven en_drive 0 pwl(0 0
 + 295.4u 0 295.401u {vdd} 297.4u {vdd} 297.401u 0)
 ren en_drive en 1k
 
+* trim pins
+.include trim_pins.inc
+
 * load the macro
-xdut vdd 0 en vref felrefwake
+xdut vdd 0 en trim5 trim4 trim3 trim2 trim1 trim0 vref felrefwake
 cload vref 0 5p
 rload vref 0 20k
 

@@ -17,7 +17,7 @@ import gmid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["fw_bias", "fw_startup", "fw_erramp", "fw_core", "fw_buffer"]
+CELLS = ["fw_bias", "fw_startup", "fw_erramp", "fw_core", "fw_trim", "fw_buffer"]
 BOLTZMANN_Q = 8.617333e-5
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -193,6 +193,16 @@ DESIGN = {
         "xs9": Fixed("nfet_01v8", 0.42, 0.5, "clamp"),
         "xs10": Fixed("nfet_01v8", 0.42, 0.5, "clamp"),
     },
+    "fw_trim": {
+        **{f"xinv{bit}_{side}": Fixed(f"{side}fet_01v8", 0.42, 0.5, "bit inverter, static level, L 0.5 for low leakage")
+           for bit in range(6) for side in "pn"},
+        **{f"xbuf{bit}_{side}": Fixed(f"{side}fet_01v8", 0.42, 0.5, "bit buffer, drives at most 32 switch gates")
+           for bit in range(6) for side in "pn"},
+        **{f"xswitch{level}_{index}": Fixed("pfet_01v8_lvt", 1, 0.35, "switch, 9 kOhm at slow, W 1 so that vsel follows vtop up at slow")
+           for level in range(6) for index in range(2 ** (6 - level))},
+        **{f"xclamp{rank}_{index}": Fixed("nfet_01v8", 0.42, 4, "clamp, L 4 keeps the off leakage near 15 pA at ff, 125 C")
+           for rank in range(1, 7) for index in range(2 ** (6 - rank))},
+    },
 }
 
 # Core and loop design values
@@ -202,6 +212,8 @@ LOW_SUPPLY = 1.62
 FOLDED_DROP = 0.3
 STAGE2 = ("fw_erramp", "xmp5")
 MISMATCH_SAMPLES = 24
+TRIM_CODES = [0, 16, 31, 32, 33, 48, 63]
+CLAMP_SHIFT_LIMIT = 1e-4
 
 
 def model_of(line):
@@ -268,14 +280,22 @@ def ngspice(text, folder, name):
     return done.stdout
 
 
+def trim_string():
+    """The trim string's 64 units from vtrim to vtop, with the code-32 tap named vsel."""
+    nodes = ["vtrim"] + [f"tap{index}" for index in range(1, 64)] + ["vtop"]
+    nodes[32] = "vsel"
+    return "\n".join(f"xstring_{index + 1} {nodes[index + 1]} {nodes[index]} 0 sky130_fd_pr__res_high_po_1p41 l=45" for index in range(64))
+
+
 def core_deck(section, temperatures, offset=0.0, seed=None):
-    """The drawn core with vtop swept; each temperature reports vtop and vbg where sa equals sb."""
+    """The drawn core and trim string with vtop swept; each temperature reports vtop and vsel at code 32 where sa equals sb."""
     loop = " ".join(f"{value:g}" for value in temperatures)
     seeding = f".option seed={seed}\n" if seed else ""
     return f"""core sweep
 .lib {LIBRARY} {section}
 {seeding}.include {ROOT}/spice/fw_core.spice
-xcore vtop vbg d1 d2 tail 0 fw_core
+xcore vtop vtrim d1 d2 tail 0 fw_core
+{trim_string()}
 vd1 d1 0 1.4
 vd2 d2 0 1.4
 itail tail 0 {TAIL_CURRENT}
@@ -286,11 +306,11 @@ option temp=$temperature
 dc vsweep 0.9 1.5 0.25m
 let difference = v(xcore.sa) - v(xcore.sb) + {offset}
 meas dc vtop_eq when difference=0 fall=last
-meas dc vbg_eq find v(vbg) when difference=0 fall=last
+meas dc vsel_eq find v(vsel) when difference=0 fall=last
 meas dc sense_eq find v(xcore.sa) when difference=0 fall=last
 let supply = -i(vsweep)
 meas dc current_eq find supply when difference=0 fall=last
-echo "point $temperature $&vtop_eq $&vbg_eq $&sense_eq $&current_eq"
+echo "point $temperature $&vtop_eq $&vsel_eq $&sense_eq $&current_eq"
 end
 .endc
 .end
@@ -305,7 +325,7 @@ def core_points(text):
 
 
 def predict_core(folder):
-    """vtop, vbg and sense common mode of the drawn core with an ideal amplifier."""
+    """vtop, vsel at code 32 and sense common mode of the drawn core with an ideal amplifier."""
     temperatures = list(range(-40, 126, 15)) + [27]
     runs = {
         "tt": core_deck("tt", temperatures),
@@ -313,22 +333,74 @@ def predict_core(folder):
         "ff": core_deck("ff", [-40, 125]),
         "offset": core_deck("tt", [27], offset=1e-3),
     }
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         texts = dict(zip(runs, pool.map(lambda item: ngspice(item[1], folder, f"core_{item[0]}"), runs.items())))
     return {name: core_points(text) for name, text in texts.items()}
 
 
 def core_mismatch(folder):
-    """Sigma of vbg over seeded mismatch samples of the drawn core alone, in mV."""
+    """Sigma of vsel at code 32 over seeded mismatch samples of the drawn core and string alone, in mV."""
     seeds = range(1, MISMATCH_SAMPLES + 1)
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         texts = list(pool.map(lambda seed: ngspice(core_deck("tt_mm", [27], seed=seed), folder, f"core_mm{seed}"), seeds))
     values = [core_points(text)[0][2] for text in texts]
     return statistics.stdev(values) * 1e3, len(values)
 
 
+def trim_deck(netlist, code):
+    """fw_trim on the drawn core's divider at ff, 1.98 V, 125 C, running, with vtop held; prints vsel."""
+    pins = "\n".join(f"vtrim{bit} trim{bit} 0 {1.98 * (code >> bit & 1):g}" for bit in range(6))
+    return f"""trim leakage
+.lib {LIBRARY} ff
+.temp 125
+.include {ROOT}/spice/fw_core.spice
+.include {netlist}
+xcore vtop vtrim d1 d2 tail 0 fw_core
+xtrim vdd 0 0 vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
+vdd vdd 0 1.98
+vtop vtop 0 1.232
+vd1 d1 0 1.4
+vd2 d2 0 1.4
+itail tail 0 {TAIL_CURRENT}
+{pins}
+.control
+set numdgt=10
+op
+print v(vsel)
+.endc
+.end
+"""
+
+
+def clamp_shift(folder):
+    """{code: (shift by the clamps of the selected path, shift by every clamp)} of vsel, in V."""
+    text = (ROOT / "spice/fw_trim.spice").read_text().split("\n")
+
+    def variant(name, keep):
+        path = Path(folder) / f"fw_trim_{name}.spice"
+        path.write_text("\n".join(line for line in text if not line.startswith("xclamp") or keep(line.split()[0])))
+        return path
+
+    # Compare each code with no clamps, the clamps of its own path, and every clamp
+    bare, full = variant("bare", lambda name: False), variant("full", lambda name: True)
+    runs = {}
+    for code in TRIM_CODES:
+        path_clamps = {f"xclamp{rank}_{code >> rank}" for rank in range(1, 7)}
+        own = variant(f"path{code}", lambda name, chosen=path_clamps: name in chosen)
+        runs.update({(code, "bare"): trim_deck(bare, code), (code, "path"): trim_deck(own, code), (code, "full"): trim_deck(full, code)})
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        texts = dict(zip(runs, pool.map(lambda item: ngspice(item[1], folder, f"trim_{item[0][0]}_{item[0][1]}"), runs.items())))
+    vsel = {}
+    for key, output in texts.items():
+        found = re.search(r"(?m)^v\(vsel\) = (\S+)", output)
+        if not found:
+            sys.exit(f"sizing: the trim leakage run {key} printed no vsel")
+        vsel[key] = float(found[1])
+    return {code: (vsel[(code, "path")] - vsel[(code, "bare")], vsel[(code, "full")] - vsel[(code, "bare")]) for code in TRIM_CODES}
+
+
 def box_drift(points):
-    values = [vbg for _, _, vbg, _, _ in points]
+    values = [vsel for _, _, vsel, _, _ in points]
     temperatures = [temperature for temperature, *_ in points]
     return (max(values) - min(values)) / statistics.mean(values) / (max(temperatures) - min(temperatures)) * 1e6
 
@@ -440,14 +512,14 @@ def main():
         print("sizing: core with an ideal amplifier (stand-in for the loop)")
         points = predict_core(folder)
         nominal = [point for point in points["tt"] if point[0] == 27][0]
-        _, vtop, vbg, sense, current = nominal
-        print(f"  tt 27 C: vtop {vtop:.4f} V, vbg {vbg:.4f} V, divider {vbg / vtop:.4f}, ideal divider {1.2 / vtop:.4f}, supply {current * 1e6:.2f} uA")
-        print(f"  tt box drift of vbg from -40 to 125 C (curvature alone): {box_drift([p for p in points['tt'] if p[0] != 27] + [nominal]):.1f} ppm/C")
+        _, vtop, vsel, sense, current = nominal
+        print(f"  tt 27 C: vtop {vtop:.4f} V, vsel at code 32 {vsel:.4f} V, ratio {vsel / vtop:.4f}, ideal ratio {1.2 / vtop:.4f}, supply {current * 1e6:.2f} uA")
+        print(f"  tt box drift of vsel from -40 to 125 C (curvature alone): {box_drift([p for p in points['tt'] if p[0] != 27] + [nominal]):.1f} ppm/C")
         for corner in ("ss", "ff"):
-            for temperature, vtop_c, vbg_c, sense_c, _ in points[corner]:
-                print(f"  {corner} {temperature:g} C: vtop {vtop_c:.4f} V, vbg {vbg_c:.4f} V, sense common mode {sense_c:.3f} V")
-        offset_gain = abs(points["offset"][0][2] - vbg) / 1e-3
-        print(f"  offset gain from the pair input to vbg: {offset_gain:.2f}")
+            for temperature, vtop_c, vsel_c, sense_c, _ in points[corner]:
+                print(f"  {corner} {temperature:g} C: vtop {vtop_c:.4f} V, vsel {vsel_c:.4f} V, sense common mode {sense_c:.3f} V")
+        offset_gain = abs(points["offset"][0][2] - vsel) / 1e-3
+        print(f"  offset gain from the pair input to vsel: {offset_gain:.2f}")
 
         # Check headroom at ss, 1.62 V
         print("sizing: tail and pair window at ss, 1.62 V")
@@ -463,6 +535,15 @@ def main():
         capacitance = stage2_capacitance()
         print(f"sizing: C(g2) of the stage-2 gate {capacitance * 1e12:.3f} pF (at most 0.5 pF)")
         failed |= capacitance > 0.5e-12
+
+        # Check the trim clamps' leakage at ff, 125 C
+        shifts = clamp_shift(folder)
+        print("sizing: shift of vsel by the trim clamps' off leakage at ff, 1.98 V, 125 C")
+        for code, (path, every) in shifts.items():
+            print(f"  code {code:2d}: clamps of the selected path {path * 1e6:7.1f} uV, every clamp {every * 1e6:7.1f} uV")
+        worst = max(abs(path) for path, _ in shifts.values())
+        print(f"  worst along the selected path {worst * 1e6:.1f} uV (at most {CLAMP_SHIFT_LIMIT * 1e6:.0f} uV)")
+        failed |= worst > CLAMP_SHIFT_LIMIT
 
         # Budget the output mismatch
         core_sigma, count = core_mismatch(folder)

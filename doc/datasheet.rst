@@ -4,14 +4,15 @@ felrefwake datasheet
 felrefwake is a buffered 1.200 V bandgap reference for SKY130 that is woken once per
 conversion. It settles to within 0.1 % of its final value in at most 10 us from
 ``en`` rising, and it draws a few nanoamps while ``en`` is low, so you can power it
-down between measurements instead of keeping it running.
+down between measurements instead of keeping it running. A six-bit trim code,
+found once at final test, sets the output to 1.2000 V within 0.6 mV at 27 C.
 
 Every figure in this datasheet is marked with its source:
 
 - **extracted core**: the macro as transistors, with the drawn core (the PNP array,
   the resistor array and the error amplifier's input pair) extracted by Magic
-  (capacitance only) and the other four cells as schematics with junction areas and
-  estimated wire loads;
+  (capacitance only) and the other five cells, the trim selector among them, as
+  schematics with junction areas and estimated wire loads;
 - **schematic**: every cell as a schematic (no figure below needs it any more);
 - **model**: the behavioural model ``model/felrefwake.va``, whose parameters come
   from block benches simulated with the extracted core at the same corner.
@@ -37,6 +38,9 @@ Pins
    * - en
      - input
      - high runs the reference, low powers it down (levels below)
+   * - trim5 to trim0
+     - input
+     - trim code, trim5 the most significant bit; 32 is the untrimmed midpoint
    * - vref
      - output
      - 1.200 V into 5 pF in parallel with 20 kOhm, pulled to vss while en is low
@@ -61,6 +65,9 @@ Operating conditions
      - vdd - 0.36 V to vdd
    * - en edges
      - driven through 1 kOhm with 1 ns edges in every bench
+   * - trim5 to trim0
+     - static CMOS levels from vdd, changed only while en is low, driven
+       through 1 kOhm in every bench
 
 The corners of every table below are:
 
@@ -103,21 +110,21 @@ bench. The power-down current is taken at 125 C at every corner.
      - tt
      - slow
      - fast
-   * - Output voltage (V)
+   * - Output voltage, untrimmed at code 32 (V)
      - 1.164 to 1.236, and 1.188 to 1.212 at tt
-     - 1.2001
-     - 1.1963
-     - 1.1957
+     - 1.2011
+     - 1.1973
+     - 1.1967
    * - Wake-up to 0.1 %, worst of 20 us and 2 us of sleep (us)
      - at most 10
-     - 3.96
+     - 4.08
      - 5.05
-     - 2.97
+     - 3.03
    * - Peak of vref during wake-up (V)
      - at most 1.236
-     - 1.2075
-     - 1.1963
-     - 1.2101
+     - 1.2089
+     - 1.1973
+     - 1.2096
    * - Box drift, -40 to 125 C (ppm/C)
      - at most 60
      - 24.4
@@ -125,19 +132,19 @@ bench. The power-down current is taken at 125 C at every corner.
      - 25.1
    * - Supply rejection at 100 Hz (dB)
      - at least 50
-     - 64.0
-     - 59.6
-     - 74.8
+     - 63.6
+     - 59.4
+     - 74.0
    * - Supply rejection at 100 kHz (dB)
      - stretch goal 35
-     - 13.9
-     - 11.7
-     - 16.4
+     - 13.6
+     - 11.4
+     - 16.0
    * - Power-down current at 125 C (nA)
      - at most 200
-     - 4.20
-     - 3.94
-     - 4.73
+     - 5.39
+     - 5.05
+     - 6.03
    * - Enabled current less the 60 uA load current (uA)
      - at most 80 at tt
      - 61.6
@@ -145,31 +152,30 @@ bench. The power-down current is taken at 125 C at every corner.
      - 93.3
    * - Error amplifier loop phase margin (deg)
      - at least 45
-     - 64.2
-     - 68.9
-     - 57.9
+     - 63.3
+     - 68.1
+     - 56.9
    * - Buffer phase margin (deg)
      - at least 45
-     - 68.9
-     - 73.2
-     - 62.4
+     - 66.4
+     - 69.6
+     - 61.0
    * - Model wake-up (us), source: model
      - 
-     - 3.82
-     - 4.68
-     - 3.32
+     - 3.86
+     - 4.98
+     - 3.40
    * - Model wake-up against the transistors (%), source: model and extracted core
      - at most 20
-     - 3.6
-     - 7.2
-     - 11.9
+     - 5.3
+     - 1.5
+     - 12.2
 
 The enabled current at slow and fast comes from the macro's wake-up that the
 model bench simulates at each corner (printed as idd_on_ua in
 ``doc/runs/duty.txt``). It follows the constant-gm bias, which rises
 with the resistor and transistor corners, so expect about 1.5 times the typical
-current at fast and 0.7 times at slow. The limit is specified at tt alone. At ff,
-1.62 V and 125 C it is 86 uA (``make crossings``).
+current at fast and 0.7 times at slow. The limit is specified at tt alone.
 
 Output mismatch, before trim, at tt and 27 C (source: extracted core):
 
@@ -181,12 +187,103 @@ Output mismatch, before trim, at tt and 27 C (source: extracted core):
      - Sigma (mV)
    * - ``make record``
      - 30
-     - 4.75
+     - 5.51
    * - ``make mismatch300``, recorded in ``doc/runs/mismatch_300.txt``
      - 300
-     - 5.35
+     - 5.19
 
-The 95 % bound on the untrimmed output is 1.28 times the 30-sample sigma, 6.1 mV.
+The trim (below) removes this error at test.
+
+Trim
+----
+
+The core's divider ends its top two units at vtrim, and a string of 64 units of
+the same resistor, in the same orientation, spans them from vtop to vtrim. Code k
+on trim5 to trim0 selects the tap k units above vtrim, through a six-level tree
+of LVT PMOS switches, onto the buffer's input. Loaded by the string, the top two
+units carry about 68.6 mV, so one step is 1.071 mV (0.089 %) at tt and code 32 sits
+near the untrimmed output. The buffer's input draws no current, so the switches
+add no error. While en is low, every node of the tree and its output are clamped
+to vss, so a wake-up after a long sleep starts as from power-down.
+
+The trim is done once, at final test at 27 C and 1.8 V:
+
+#. Drive code 32, take en high and read vref 10 us later.
+#. Read vref the same way at codes 0 and 63, and take the step as their difference
+   over 63. You can use the design step of 1.071 mV instead, at a cost of up to
+   one step more error at the ends of the range.
+#. Take code = 32 + round((1.2000 V - vref at code 32) / step), limited to 0 to 63.
+#. Take en low, drive the code, wake again and read vref. Try the next code toward
+   1.2 V as well, and keep whichever of the two reads closer.
+#. Store the code in the chip's own non-volatile memory and drive trim5 to trim0
+   from it, at static CMOS levels from vdd. Change the code only while en is low.
+
+Source: extracted core, ``make record``, bench trim, which runs exactly these
+steps on each mismatch sample with the step measured on the sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Trimmed vref at 27 C, every one of 30 mismatch samples (V)
+     - 1.1988 to 1.2012
+     - 1.19953 to 1.20052
+     -
+     -
+   * - Largest trimmed error over the 30 samples (mV)
+     -
+     - 0.52
+     -
+     -
+   * - Untrimmed vref over the same samples (V)
+     -
+     - 1.1937 to 1.2121
+     -
+     -
+   * - Codes chosen over the same samples
+     -
+     - 21 to 38
+     -
+     -
+   * - Step measured from codes 0 and 63 (mV)
+     -
+     - 1.064 to 1.081
+     -
+     -
+   * - 1.2 V less vref at code 0 (mV)
+     - at least 20
+     - 33.2
+     - 36.8
+     - 37.4
+   * - vref at code 63 less 1.2 V (mV)
+     - at least 20
+     - 34.3
+     - 30.5
+     - 29.8
+   * - Box drift at codes 0 and 63 (ppm/C)
+     - at most 60
+     - 24.4
+     - 24.2
+     - 25.1
+   * - Power-down current at codes 0 and 63, 125 C (nA)
+     - at most 200
+     - 5.39
+     - 5.05
+     - 6.03
+
+The trimmed error stays within about half a step, well inside the 0.1 % window. The range, about 33 mV each way at tt, is six times the
+untrimmed sigma.
+
+The trim corrects the output at the temperature and supply of the test only. The
+string divides the same resistor as the divider, so the drift keeps its shape at
+every code (24.4 ppm/C box at tt, the same at codes 0, 32 and 63), and over -40 to
+125 C a trimmed part still moves by up to about 4.8 mV. Trim does not correct the
+output noise (below), the supply dependence, or any shift after test such as
+package stress.
 
 Wake-up and conversion timing
 -----------------------------
@@ -214,22 +311,25 @@ record``):
      - 0.46
      - 0.32
    * - Core start-up lets go of the output stage (us)
-     - 2.32
-     - 3.29
-     - 1.75
+     - 2.34
+     - 3.33
+     - 1.76
    * - vtop at that moment (V)
-     - 0.79
-     - 0.77
-     - 0.95
+     - 0.80
+     - 0.76
+     - 0.94
    * - vref within 0.1 % (us)
-     - 3.96
+     - 4.08
      - 5.05
-     - 2.97
+     - 3.03
 
 The error amplifier's output stage is held off until its first stage is alive,
 the core start-up then pulls it on until vtop passes about 0.8 V, and the core
-loop settles while the buffer follows. The buffer's NMOS input pair follows vbg
-only once vbg passes about 0.8 V, so vref stays near vss for the first 2 to 3.5 us.
+loop settles while the buffer follows. The buffer's NMOS input pair follows the
+selected tap only once it passes about 0.8 V, so vref stays near vss for the first
+2 to 3.5 us. The tap's source resistance (about 175 kOhm at code 32) and the tree
+drive the buffer's input, which costs 0.12 us of wake-up at tt against the design
+without trim (see Drawn core).
 A wake-up after 1 ms of sleep differs from one out of a long power-down by under
 1 ns and under 0.1 uV (``make record``, rows long_sleep_shift and long_sleep_vref,
 at -40 C and 125 C).
@@ -237,7 +337,7 @@ at -40 C and 125 C).
 .. image:: plots/wakeup.png
 
 Source: extracted core, ``make plots``. vref stays below 1.236 V at every corner
-and crossing while it settles (1.218 V at worst, ss with low passives). Before it
+and crossing while it settles (CROSSPEAK). Before it
 rises it can dip to about -40 mV for a few hundred nanoseconds at slow, when the
 output stage turns on.
 
@@ -263,43 +363,43 @@ Source: model, ``make duty`` (``doc/runs/duty.txt``), with the macro at 50 kHz
      - slow
      - fast
    * - en high for (us)
-     - 8.82
-     - 9.68
-     - 8.32
+     - 8.86
+     - 9.98
+     - 8.40
    * - 1 kHz
-     - 0.93
-     - 0.79
-     - 1.18
+     - 0.94
+     - 0.81
+     - 1.19
    * - 2 kHz
-     - 1.86
-     - 1.58
-     - 2.35
+     - 1.87
+     - 1.63
+     - 2.37
    * - 5 kHz
-     - 4.66
-     - 3.94
-     - 5.86
+     - 4.68
+     - 4.07
+     - 5.92
    * - 10 kHz
-     - 9.32
-     - 7.88
-     - 11.7
+     - 9.35
+     - 8.14
+     - 11.8
    * - 20 kHz
-     - 18.6
-     - 15.8
-     - 23.4
+     - 18.7
+     - 16.3
+     - 23.7
    * - 50 kHz
-     - 46.6
-     - 39.4
-     - 58.6
+     - 46.8
+     - 40.7
+     - 59.1
    * - 50 kHz, extracted core
-     - 45.0
-     - 38.6
+     - 44.1
+     - 37.9
      - 56.7
    * - model against extracted core at 50 kHz
-     - +3.4 %
-     - +2.0 %
-     - +3.4 %
+     - +6.1 %
+     - +7.4 %
+     - +4.3 %
 
-The current scales with the rate, because the power-down current (0.1 to 4.7 nA at
+The current scales with the rate, because the power-down current (0.5 to 6.0 nA at
 the corner's own temperature) is under 0.5 % of the average even at 1 kHz. A
 shorter conversion window saves current in proportion: each microsecond of ``en``
 high costs about 0.12 uA per kHz of conversion rate at tt, load included.
@@ -320,31 +420,77 @@ at the running operating point with the 5 pF and 20 kOhm load.
      - slow
      - fast
    * - Density at 10 Hz (nV/sqrt(Hz))
-     - 12,770
-     - 12,890
-     - 12,400
+     - 12,780
+     - 12,900
+     - 12,410
    * - Density at 1 kHz (nV/sqrt(Hz))
-     - 1,518
-     - 1,506
      - 1,520
+     - 1,508
+     - 1,523
    * - Density at 100 kHz (nV/sqrt(Hz))
-     - 722
-     - 672
-     - 786
+     - 724
+     - 674
+     - 790
    * - Integrated, 10 Hz to 1 MHz (uV rms)
-     - 726
-     - 604
-     - 886
+     - 707
+     - 584
+     - 869
    * - Share of the 0.1 % settling band (1.2 mV)
-     - 61 %
-     - 50 %
-     - 74 %
+     - 59 %
+     - 49 %
+     - 72 %
+
+The noise bench also gives each block's share of the integrated noise power
+(``benches/noise_share.py`` sums ngspice's contribution of every device, and
+checks that they add up to the total):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow
+     - fast
+   * - Error amplifier, less its input pair
+     - 44.6 %
+     - 46.8 %
+     - 42.6 %
+   * - Input pair (in the core)
+     - 23.9 %
+     - 22.2 %
+     - 25.2 %
+   * - Core resistors
+     - 21.5 %
+     - 20.6 %
+     - 22.0 %
+   * - Core PNPs
+     - 5.8 %
+     - 7.1 %
+     - 4.7 %
+   * - Bias generator
+     - 2.3 %
+     - 1.2 %
+     - 4.0 %
+   * - Output buffer
+     - 1.2 %
+     - 1.4 %
+     - 1.1 %
+   * - Trim string and selector
+     - 0.7 %
+     - 0.8 %
+     - 0.5 %
+   * - Core start-up, and the bench's own resistors
+     - under 0.001 %
+     - under 0.001 %
+     - under 0.001 %
+
+The largest single devices are the four units of the error amplifier's NMOS
+mirror (xmn5a to xmn5d, 3.7 % each at tt). The noise bandwidth is the core loop's,
+which the wake-up needs, so no filter is placed after the core.
 
 Note that the noise is large against the settling band. Flicker noise
 dominates below a few kilohertz, and the density is still 500 to 950 nV/sqrt(Hz) at
-1 MHz, so the 1 MHz limit leaves some out (about 1.2 mV rms from 10 Hz to 10 MHz at
-tt, from a one-off run of the same deck with the band widened, not a project
-bench). The noise is
+1 MHz, so the 1 MHz limit leaves some out. The noise is
 stationary, so it does not move the wake-up time, but a single sample of vref
 carries it. Filter vref or average over the conversion where the 0.1 % accuracy
 must hold sample by sample. ngspice's transient has no device noise, so the
@@ -360,19 +506,21 @@ Temperature and supply
 Source: extracted core, ``make plots``. The output curvature peaks near 45 C. The
 supply rejection is about 60 to 75 dB up to a few hundred hertz and falls by 20 dB
 a decade above that, following the core loop's gain, which is why the 100 kHz
-stretch goal is missed. For the same reason a fast supply step disturbs vref: a dip
-from 1.8 V to 1.62 V and back with 1 us edges takes vref to 1.140 to 1.256 V for
-1.8 us at tt (extracted core, a probe deck of the second design review, not a
-project bench). Hold the supply steady during a conversion.
+stretch goal is missed. For the same reason a fast supply step disturbs vref: in
+probe decks of the design reviews, not project benches, a dip from 1.8 V to 1.62 V
+and back with 1 us edges took vref to 1.140 to 1.256 V for 1.8 us at tt, and a
+100 mV step in 10 ns moved it by up to 166 mV for about 1 us. Hold the supply
+steady during a conversion.
 
 Power-down and the enable input
 -------------------------------
 
 With en low every bias line is clamped, vtop and vref are pulled to vss, and the
-start-up gate is held at vss. The power-down bench wakes the macro for 40 us, then
-checks sleep after aborted wake-ups (en high for 0.3 to 2.0 us) and after a supply
-ramp with en low. The worst case is 4.7 nA at fast and 125 C (source: extracted
-core, ``make record``).
+start-up gate and every node of the trim selector are held at vss. The power-down
+bench wakes the macro for 40 us, then checks sleep after aborted wake-ups (en high
+for 0.3 to 2.0 us) and after a supply ramp with en low. The worst case is 6.0 nA at
+fast and 125 C, at code 32 and at codes 0 and 63 alike (source: extracted core,
+``make record``).
 
 The enable inverter leaks when en is held above ground, and the en-gated PMOS
 clamps leak when en is held below vdd. Source: extracted core, ``make en_levels``
@@ -387,21 +535,21 @@ corner.
      - slow (nA)
      - fast (nA)
    * - 0 V
-     - 4.2
-     - 3.9
-     - 4.7
+     - 5.4
+     - 5.0
+     - 6.0
    * - 0.2 V
-     - 5.9
-     - 4.4
-     - 11.1
+     - 7.1
+     - 5.5
+     - 12.4
    * - 0.3 V
-     - 16.0
-     - 7.4
-     - 41.0
+     - 17.2
+     - 8.5
+     - 42.3
    * - 0.4 V (outside the low level)
-     - 80.2
-     - 31.2
-     - 200.7
+     - 81.4
+     - 32.3
+     - 202.0
 
 .. list-table::
    :header-rows: 1
@@ -412,10 +560,10 @@ corner.
      - fast, vref shift (mV)
    * - vdd - 0.18 V
      - 0.000
-     - 0.000
-     - -0.017
-   * - vdd - 0.36 V
      - -0.001
+     - -0.016
+   * - vdd - 0.36 V
+     - -0.002
      - 0.000
      - -0.675
 
@@ -425,11 +573,11 @@ almost all of the 200 nA at fast, so hold en below 0.3 V while asleep.
 Behavioural model
 -----------------
 
-``model/felrefwake.va`` has the macro's pins (vdd, vss, en, vref) and is compiled
-by ``make model`` with OpenVAF into ``build/model/felrefwake.osdi``, which ngspice
-loads with ``osdi`` (or ``pre_osdi``). Instantiate it as ``nref vdd vss en vref
-fw_model`` with ``.model fw_model felrefwake`` and the parameters below. It
-models:
+``model/felrefwake.va`` has the macro's pins (vdd, vss, en, trim5 to trim0, vref)
+and is compiled by ``make model`` with OpenVAF into ``build/model/felrefwake.osdi``,
+which ngspice loads with ``osdi`` (or ``pre_osdi``). Instantiate it as ``nref vdd
+vss en trim5 trim4 trim3 trim2 trim1 trim0 vref fw_model`` with ``.model fw_model
+felrefwake`` and the parameters below. It models:
 
 - the bias current rising after en, within 1 % at ``bias_start``;
 - the core start-up pulling vtop up at ``pull_slew`` until it lets go at
@@ -438,14 +586,18 @@ models:
   phase at crossover, ``90 - core_pm`` degrees, as a delay built from four lags
   (the measured loop gain falls at 20 dB a decade to 1 MHz while its phase falls
   in proportion to frequency);
-- the divider to ``vbg_final`` and the buffer in unity gain with the same loop
-  form, from ``buffer_ugf`` and ``buffer_pm``;
+- the divider to ``vtrim_final`` and the tap that the trim code selects on the
+  string from vtrim to vtop, each pin a logic level at half the supply;
+- the buffer in unity gain with the same loop form as the core, from
+  ``buffer_ugf`` and ``buffer_pm``;
 - the supply current, ``idd_sleep`` asleep and ``idd_on`` plus the load current
   when enabled.
 
 The model bench (``signoff/felrefwake.toml``, bench ``model``) simulates
 bias_start, core_start, both loop benches and the macro's wake-up at the corner,
-sets the parameters from them, and compares the two wake-up times. The block
+sets the parameters from them, and compares the two wake-up times. It refuses a
+core whose tap at code 32 lies more than 0.5 mV from the string's midpoint, because
+the model places every code on a straight line from vtrim to vtop. The block
 figures behind the parameters at each corner are printed in ``doc/runs/duty.txt``. The model does not include
 noise, the supply rejection, drift, the buffer's input range or its slew, so use
 it for timing and current, and the transistors for accuracy.
@@ -460,46 +612,136 @@ Drawn core
 
 .. image:: plots/fw_core_layout.png
 
-The drawn core is 177.3 by 113.1 um (20,055 um2) and is written by
-``layout/fw_core_layout.py`` (``make gds``, picture by ``make layout_plot``). Nine
-PNPs sit in a 5 by 5 array of the kit's own cell with Q1 at the centre and its eight
-Q2 around it, ringed by 16 dummies. The 95 resistor units are one row of equal
-res_high_po_1p41 segments in one orientation, each group mirrored about the
-divider's upper unit at the centre, with two shorted dummies tied to vss at each
-end. The input pair's eight fingers are cross-coupled as ABBA over BAAB, each on its
-own diffusion with identical source and drain contacts, framed by p-tap, with the
-end dummies tied as tail, vss, tail.
+The drawn core is 173.7 by 131.9 um (22,913 um2) and is written by
+``layout/fw_core_layout.py`` with the primitives of ``layout/primitives.py``
+(``make gds``, picture by ``make layout_plot``). Nine PNPs sit in a 5 by 5 array of
+the kit's own cell with Q1 at the centre and its eight Q2 around it, ringed by 16
+dummies, between the two columns of the input pair. The 95 resistor units are one
+row of equal res_high_po_1p41 segments in one orientation with two shorted dummies
+tied to vss at each end. The arms that set the output lie at the centre of the
+row: R1's two units either side of the divider's first lower unit, then the two
+upper divider units and the taps. Legs A and B mirror each other about the centre
+in ABBA order, so both have the same centroid and the same spread. The input pair's
+eight fingers are cross-coupled as ABBA over BAAB, each on its own diffusion with
+identical source and drain contacts, with the buses ordered d1, tail, d2 so that
+the tail couples equally into both drains. Every Q1 and Q2 emitter carries the
+same metal, and no net but qa and qb, which drop between the PNP columns to their
+own emitters, crosses the array. The trim string is not drawn yet, and fw_trim is
+simulated as a schematic.
 
 ``signoff run signoff/fw_core.toml`` (recorded in ``doc/runs/signoff_fw_core.txt``)
 finds zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
-match in netgen, and 730 fF of extracted wiring. The centroid measurement
-(``layout/centroid.py``) reads the GDS and gives, for a linear gradient of 1 % per
-mm:
+match in netgen, and 732 fF of extracted wiring. The centroid measurement
+(``layout/centroid.py``, its full log at the end of the same record) reads the GDS
+and gives the centroid offset of each matched set and its spread (the mean squared
+distance of its units from the common centroid):
 
 .. list-table::
    :header-rows: 1
 
    * - Matched set
      - Centroid offset (um)
-     - Ratio error (ppm)
+     - Spread (um2)
    * - Q1 against the Q2 group
      - 0.000
-     - 0.0
-   * - leg A against leg B, taps included
-     - 0.120
-     - 1.2
-   * - R1 against R2
+     - 1.9 against 64.1
+   * - R2a against R2b
      - 0.000
-     - 0.0
+     - 2389.2 against 2389.2
+   * - tap A against tap B
+     - 0.000
+     - 293.6 against 293.6
+   * - R1 against leg A, and against leg B
+     - 0.000
+     - 171.5 against 1768.2
    * - divider upper part against lower part
      - 0.000
-     - 0.0
+     - 179.4 against 2544.6
    * - pair A fingers against B fingers
      - 0.000
-     - 0.0
+     - 2997.8 against 2997.8
+
+A linear gradient moves no ratio. The spreads of R1 and the divider differ from
+their partners' because two units cannot spread as far as 27 or 33, so a bow in
+the sheet resistance can still move those ratios.
+
+Capacitance-only extraction cannot see wiring resistance, so the measurement also
+sums the drawn wiring of each arm from the GDS, with the sheet and contact
+resistances of the kit's Magic technology file (section extract) and the unit
+resistance of the kit's res_high_po_1p41 model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arm
+     - Resistance (kOhm)
+     - Wiring (Ohm)
+     - Wiring share (%)
+   * - R2a, vtop to sa
+     - 185.62
+     - 78.9
+     - 0.0425
+   * - R2b, vtop to sb
+     - 185.62
+     - 79.3
+     - 0.0427
+   * - tap A, sa to qa
+     - 21.21
+     - 12.7
+     - 0.0599
+   * - tap B, sb to rb
+     - 21.21
+     - 11.3
+     - 0.0532
+   * - R1, rb to qb
+     - 21.21
+     - 8.3
+     - 0.0390
+   * - divider upper, vtop to vtrim
+     - 21.21
+     - 9.0
+     - 0.0422
+   * - divider lower, vtrim to vss
+     - 350.03
+     - 132.9
+     - 0.0380
+
+Partner arms differ by at most 0.0067 % (tap A against tap B), which moves vref
+by well under 0.1 mV. Each arm's own share, 0.04 to 0.06 %, comes mostly from the
+unit heads' contacts, which every unit has alike.
 
 With the core driven through 1 kOhm, its sense nodes balance at a vtop of 1.2353 V
 (tt), 1.2317 V (slow) and 1.2312 V (fast).
+
+``make drawings`` (``doc/runs/drawings.txt``) compares the redrawn core with the
+first drawing at tt. The first drawing's tree has no trim, so the same benches
+also run on this tree with fw_core as its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - At tt
+     - First drawing, no trim
+     - Redrawn core, code 32
+     - Schematic core, code 32
+   * - Wake-up (us)
+     - 3.96
+     - 4.08
+     - 4.02
+   * - Box drift (ppm/C)
+     - 24.43
+     - 24.42
+     - 24.42
+   * - Mismatch sigma, 30 samples (mV)
+     - 4.75
+     - 5.51
+     - 5.99
+
+The wake-up is 0.12 us longer than on the first drawing, because the tap's source
+resistance and the tree now drive the buffer's input. The drawing's own wiring
+capacitance adds 0.06 us to the schematic core's. A 30-sample sigma scatters by about
+13 % (one standard error), so the mismatch column differs within that scatter. The
+300-sample runs give 5.19 mV here and gave 5.35 mV on the first drawing.
 
 Corner crossings
 ----------------
@@ -514,8 +756,10 @@ alone, is 86 uA at ff, 1.62 V, 125 C. The record is ``doc/runs/crossings.txt``
 Not yet characterised
 ---------------------
 
-- Trim: the untrimmed output is held to 1 % at tt. Trim pins and a production trim
-  procedure are later work.
+- The trim string and selector as drawn: fw_trim is simulated as a schematic with
+  estimated wire loads.
+- Trim at other temperatures and supplies than 27 C and 1.8 V, and the trimmed
+  output over mismatch at slow and fast.
 - Supply steps and noise on vdd during a conversion beyond the two rejection
   figures and the probe above.
 - Noise above 1 MHz and its effect on a sampling converter's input.

@@ -5,7 +5,10 @@ The plan was reviewed once before any design work, by readers who had no part in
 it and worked from the requirements and the plan alone. A second reading of the
 plan later added the layout case R2-1. The landed first cut was then read and
 probed at the corners and crossings (R3-1 to R3-5), and the repaired design with
-its drawn core was probed again (R4). Each row below gives the failing case, its
+its drawn core was probed again (R4). The design with its drawn core and model,
+and the plan for the trim, were read once more (R5). R5-1, R5-11 and R5-13 to
+R5-21 concern the wake-up at slow, supply steps and the enable input, which the
+next step of the design takes up. Each row below gives the failing case, its
 severity, the fix taken into the design, and the test or run that covers it.
 "Not covered yet" means that the part which would cover it is still on the
 pending list (``signoff/pending``). Figures quoted as covering a row come from
@@ -259,3 +262,180 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        margin 57 deg or more at the crossings). Both devices feed cascode and
        bias legs, not the signal path.
      - The crossings in ``doc/runs/crossings.txt`` hold every binding row.
+   * - R5-1
+     - At fs, 1.98 V, 125 C the start-up lets go at vtop = 1.053 V (85.5 % of its
+       final value), above the plan's 0.7 to 1.0 V, so the model bench's loop-
+       slew window does not exist there and the bench exits 1.
+     - medium
+     - Not yet. A start-up threshold inside 0.7 to 1.0 V at sf and fs, and block
+       figures that do not depend on where the release falls, come with the
+       faster wake-up.
+     - Not covered yet (``signoff/pending``, r5_wakeup).
+   * - R5-2
+     - Wiring resistance sat in the low-value arms of the first drawing (R1 and
+       each tap are 21.2 kOhm). Against ideal wiring vbg moved by -1.05 /
+       -1.73 / -2.93 mV at -40 / 27 / 125 C, about -9.5 ppm/K. R1's middle node
+       ran an 81 um track (0.22 % of R1), and the qb and qa paths added -1.79 and
+       +0.96 mV. Capacitance-only extraction cannot see it.
+     - high
+     - The arms that set the output sit at the centre of the row. R1's two units
+       lie either side of the centre unit with a 1.4 um met2 bridge between
+       them (an odd row cannot centre two adjacent units), qa and qb drop on met3
+       with via arrays, every head has three mcon columns, and the tracks are
+       1.6 um wide. The drawn wiring of each arm is summed from the GDS. Partner
+       arms now differ by at most 0.0067 % (tap A against tap B), against
+       0.065 % for the taps and 0.53 % for the divider in the first drawing.
+       Each arm still carries 0.038 to 0.060 % of its own resistance in wiring,
+       mostly each unit's head contacts, which are the same in every unit and
+       cancel between partners. The plan's 0.01 % for each arm alone is not
+       met, and no row holds it.
+     - fw_core row wiring_mismatch (at most 0.01 %), from
+       ``layout/centroid.py`` on the GDS; its log in
+       ``doc/runs/signoff_fw_core.txt`` lists every arm.
+   * - R5-3
+     - Leg B always lay one slot further out than leg A, a 0.17 um centroid
+       offset and 117 um2 of second-moment difference, so a bow in the sheet
+       resistance moved R2a against R2b.
+     - medium
+     - Legs A and B mirror each other about the row centre, in ABBA order, so
+       both have the same centroid and the same spread (2389.2 um2 each).
+     - ``second_moment_um2`` printed by the centroid measurement (0 against
+       123.3 um2 on the first drawing), and tests on a symmetric and an offset
+       drawing.
+   * - R5-4
+     - The pair's buses lay tail, d1, d2 from the column edge, so the tail
+       coupled 25.7 fF into d1 and 10.1 fF into d2 and turned tail disturbances
+       into a differential signal.
+     - medium
+     - The buses lie d1, tail, d2, with equal neighbours, and join along the
+       bottom of the pair.
+     - The extracted couplings printed by the centroid measurement: tail to d1
+       29.78 fF, tail to d2 29.54 fF.
+   * - R5-5
+     - met3 covered 1.36 um2 of emitter on three Q2 units and two dummies, 0.76
+       um2 on Q1 and one Q2 and none on the other four Q2, and the qb track ran
+       77 um beside vtop (6.67 fF against 0.10 fF for qa).
+     - low
+     - Every Q1 and Q2 emitter carries the same li, met1, met2 and met3 (11.56,
+       9.30, 7.71 and 7.71 um2). The PNP array sits between the pair's two
+       columns, and qa and qb drop in the gaps between PNP columns, over the
+       base and collector rings but never over an emitter. No other net crosses
+       the array. qa and qb now see 0.94 and 0.55 fF from vtop.
+     - ``emitter_cover_um2`` (worst difference between Q1 and Q2 units, 0) and
+       the extracted couplings, printed by the centroid measurement.
+   * - R5-6
+     - The centroid measurement lumped each leg with its tap and took R1 against
+       both legs together, so it saw neither R5-2 nor R5-3 and its 0.12 um read
+       better than the array was.
+     - medium
+     - It reports R2a against R2b, tap A against tap B, R1 against each leg,
+       divider upper against lower, Q1 against Q2 and pair A against B, each with
+       its centroid offset and spread, and sums the wiring of each arm.
+     - ``tests/test_centroid.py``: a symmetric and an offset drawing for each
+       figure, and garbled and missing inputs that must fail.
+   * - R5-7
+     - A 5 pF filter behind a closed bypass would sit on the 175 kOhm tap and
+       the tree's switches, and the wake-up would reach 14.9 / 19.4 / 11.8 us.
+     - high
+     - The filter is not built.
+     - None needed.
+   * - R5-8
+     - When the filter's bypass opened, vfilt would keep its noise sample, which
+       decays only with the filter's own time constant.
+     - high
+     - As R5-7. The noise is stated in the datasheet.
+     - None needed.
+   * - R5-9
+     - A PMOS-only tree cannot pull its nodes below abs(VT) in power-down, so
+       vsel floats at 0.56 to 0.73 V and the wake-up after 1 ms of sleep moves by
+       -0.26 to -0.72 us.
+     - medium
+     - enb clamps vsel and every internal node of the tree to vss through
+       nfet_01v8 W 0.42, L 4. Their off leakage moves vsel by at most 19 uV
+       along the selected path at ff, 1.98 V, 125 C (``make sizing``).
+     - long_sleep_shift and long_sleep_vref at -40 and 125 C at every corner,
+       with the trim in place.
+   * - R5-10
+     - Dividing by the 1.10 mV unloaded step puts code 32 at 1.2011 V and leaves
+       5.5 % of samples more than half a step off, by up to 1.04 mV.
+     - medium
+     - The trim bench takes the step measured on the part from codes 0 and 63
+       (1.071 mV at tt) and then tries the neighbouring code toward 1.2 V,
+       keeping the closer of the two.
+     - The locked row trimmed_vref, 30 samples at tt.
+   * - R5-11
+     - Over 20 mismatch samples the wake-up reaches 6.04 us at slow, most of it
+       in charging pbias and, after the release, the tail node.
+     - low
+     - Not yet. A pbias boost, a stronger start-up pull and a brief tail charge
+       at release come with the faster wake-up.
+     - The wakeup row at every corner holds the limit today. The 20-sample runs
+       are not covered yet (``signoff/pending``, r5_wakeup).
+   * - R5-12
+     - The output noise is flat at 0.72 uV/rtHz to 700 kHz, 726 uV rms from 10 Hz
+       to 1 MHz at tt, so a single sample of vref lies outside the 0.1 % band
+       about one time in ten although the noiseless wake-up settles.
+     - medium
+     - Stated in the datasheet with its share by block. No filter in this
+       design.
+     - The noise bench with its share by block (``make noise``,
+       ``doc/runs/noise.txt``).
+   * - R5-13
+     - A 100 mV supply step in 10 ns moves vref by -133 to -147 and +159 to +166
+       mV and keeps it out of its 0.1 % band for 1.0 to 1.3 us, because g2 is
+       held to vtop through Cc.
+     - high
+     - Not yet. Indirect compensation into y1 comes with the supply-step work.
+     - Not covered yet (``signoff/pending``, r5_supply_step). The psrr_100khz
+       stretch row prints the same weakness.
+   * - R5-14
+     - A 5 to 10 ns low glitch on en while running drops vref to 0.19 to 0.66 V,
+       and the re-wake overshoots to 1.2436 V on one of five mismatch samples at
+       fast.
+     - medium
+     - Not yet. A filter on en and a re-wake that keeps the peak under 1.236 V.
+     - Not covered yet (``signoff/pending``, r5_enable).
+   * - R5-15
+     - On a 100 us supply ramp at ff, 125 C vref reaches 1.2509 V while vdd
+       passes 1.29 to 1.31 V, below the supply range.
+     - low
+     - Not yet. Keep vref under 1.236 V on the ramps, or state the behaviour
+       below the supply range.
+     - Not covered yet (``signoff/pending``, r5_enable).
+   * - R5-16
+     - Released after a short to vdd through 1 kOhm, vref undershoots to 0.45 V
+       at slow and is back in band after 0.43 to 0.52 us.
+     - low
+     - Not yet stated in the datasheet.
+     - Not covered yet (``signoff/pending``, r5_enable).
+   * - R5-17
+     - Indirect compensation with Cc into d1 leaves the 100 kHz rejection at 14.2
+       dB, because d1 follows vdd through pcas.
+     - high
+     - Not yet. The plan takes Cc into y1.
+     - Not covered yet (``signoff/pending``, r5_supply_step).
+   * - R5-18
+     - Without a series resistor the zero over the sense-tap pole is lost: 43.2
+       to 44.4 deg at tt and 36.7 deg at fast.
+     - high
+     - Not yet. A series resistor into y1 that keeps the zero.
+     - Not covered yet (``signoff/pending``, r5_supply_step).
+   * - R5-19
+     - A native NMOS follower as stage 2 needs g2 above what d1 reaches at slow
+       and conducts milliamps in power-down.
+     - high
+     - Dropped from the plan.
+     - None needed.
+   * - R5-20
+     - A start-up pull three times stronger drives vtop to 1.438 V at ff, 1.62 V,
+       125 C, unseen by the vref peak because the buffer is not up.
+     - medium
+     - Not yet. The keeper sized with the pull and a row on vtop's peak (at most
+       1.272 V) come with the faster wake-up.
+     - Not covered yet (``signoff/pending``, r5_wakeup).
+   * - R5-21
+     - Compensation returned to vdd puts 16 pF on g2, which the start-up slews by
+       a volt in about 6.8 us.
+     - medium
+     - Dropped from the plan.
+     - None needed.

@@ -165,6 +165,29 @@ Mirror squeezed by the larger sources
   Raising XM3 and XM4 to 1.32 times the tail left XM9 with 12 mV over VDsat at
   fast and 7 mV at ss, 125 C. XM9 and XM10 are now W 6.
 
+Trim selector (fw_trim)
+-----------------------
+
+Switches too weak at slow
+  With the tree's switches at W 0.42 the path to vsel conducted only once vtop
+  neared 1.1 V at slow, and the clamps' turn-off charge left the tree nodes near
+  -0.46 V when they were released. vsel then jumped, and vref overshot to
+  1.2097 V against a final 1.1973 V. At W 1 the wake-up is monotonic again
+  (peak 1.1973 V, 5.28 us on the schematic). Wider switches do not shorten the
+  wake-up: at tt W 0.42, 1 and 2 gave 3.99, 4.01 and 4.07 us.
+
+Trim bench guard too tight under mismatch
+  The trim bench first reused the 1 mV sense-node guard and the 1.164 to
+  1.236 V window of the other benches, and marked a good sample that read
+  1.1613 V at code 0 as not regulating. Codes 0 and 63 lie outside the window
+  by design. The guard now takes the sense nodes within 3 mV (the amplifier's
+  offset sigma is 0.4 mV), vref within 1.1 to 1.3 V, and a settled reading.
+
+Drift bench window at the trim ends
+  The drift bench's guard held vref to 1.164 to 1.236 V, which code 0 leaves at
+  slow and fast (a lowest vref of 1.1632 and 1.1615 V). The window now moves with
+  the code by 1.071 mV a step.
+
 Drawn core (fw_core layout)
 ---------------------------
 
@@ -199,6 +222,33 @@ Centroid bench gave no value
   because the command never read the extracted netlist. The measurement now holds
   every device group's count in the GDS to the extracted netlist, so the figures
   belong to the circuit that is signed off.
+
+Wiring resistance solved on a near-short
+  The first wiring measurement joined nodes that touch with a 1e-9 Ohm resistor,
+  which left the network ill-conditioned: ideal arms read 0.1 to 4 % low and
+  wiring read up to 8 kOhm. Nodes joined without resistance are now merged before
+  the network is solved.
+
+Pair taps tied to vss through the substrate alone
+  Raising the pair to make room for its bus joiners cut the li between its tap
+  strips and the side ring. LVS still matched, because both are the substrate, but
+  the measurement found the dummy gates on an unlabelled net. Every tap strip now
+  has an li strap to the ring.
+
+Uncontacted resistor head taken for a dummy
+  A resistor head without licon looked like a shorted dummy to the measurement. A
+  head whose net no label and no other head reaches is now refused, and a test
+  holds it.
+
+qa shorted to qb
+  Widening Q1's met3 drop first touched the qb drop. The measurement reported one
+  net carrying both labels, and the drops were spaced apart.
+
+Wiring mismatch of the taps at 0.035 %
+  The first redrawn row put single via2 cuts on the qa path, and tap A's wiring
+  was 0.035 % of the arm above tap B's. Direct met3 drops with via arrays, three
+  mcon columns a head, 1.4 um pads, 1.6 um tracks and the 21 kOhm nets nearest
+  the row brought the worst partner difference to 0.0067 %.
 
 Behavioural model (model/felrefwake.va)
 ---------------------------------------

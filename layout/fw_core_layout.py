@@ -9,25 +9,27 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "spice"))
+sys.path.insert(0, str(ROOT / "layout"))
 import gen_fw_core  # noqa: E402
+from primitives import (  # noqa: E402
+    DIFF, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, POLY, PSDM, RES_HEAD, RES_BODY, RES_LENGTH,
+    RES_PAD, RES_WIDTH, TAP, box, cuts, label, pin, resistor, tap_strip, via1, via1_cut, via2,
+)
 
 PNP_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
 TIMESTAMP = datetime.datetime(2026, 1, 1)
 
-DIFF, TAP = (65, 20), (65, 44)
-POLY, POLYRES, LICON = (66, 20), (66, 13), (66, 44)
-LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
-MET2, VIA2, MET3 = (69, 20), (69, 44), (70, 20)
-RPM, NSDM, PSDM, NPC, LVTN = (86, 20), (93, 44), (94, 20), (95, 20), (125, 44)
-TEXT, PIN = 5, 16
-
-# Resistor unit, res_high_po_1p41
-RES_WIDTH, RES_BODY, RES_HEAD = 1.41, 45.0, 2.08
-RES_LENGTH = RES_BODY + 2 * RES_HEAD
 RES_PITCH = 1.62
 
+# Right half of the resistor row, outward from the centre slot, which holds the divider's first lower
+# unit. The left half is its mirror image with legs A and B exchanged. R is R1, U the divider's upper
+# part, D its lower part, A and B the series units of each leg's R2, p the parallel pair of leg B's R2
+# (leg A's lies opposite), a and b the sense taps, and e the end dummies.
+RIGHT_HALF = "RU" + "aabbbbaa" + "pp" + "BDDAADDBBDDAADDBBADDAADDBADDABDDB" + "ee"
+
 # Routing channels
-TRACK_PITCH, TRACK_WIDTH, TRACK_GAP = 0.6, 0.32, 1.0
+TRACK_WIDTH, TRACK_PITCH = 1.6, 2.0
+LONG_TRACK = 60.0
 
 # PNP array at a pitch that shares the collector rings, Q2 places in the order they are filled
 PNP_PITCH = 6.44
@@ -38,56 +40,16 @@ Q2_POSITIONS = [(1, 1), (2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]
 FINGER_W, FINGER_L, FINGER_SD = 60.0, 5.0, 0.29
 FINGER_PITCH = FINGER_L + 2 * FINGER_SD + 2 * 0.4 + 0.6
 
+# Nets of the 21 kOhm arms (taps, R1 and the divider's upper part), which take the tracks nearest the row
+NEAR = ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3", "rb", "r1m1", "dt1", "vtrim", "vtop")
+
+# Nets that leave the row straight down from their pads on met3
+DROPS = ("qa", "qb")
+
 # Substrate ring width
 RING = 1.0
 
 top = gdstk.Cell("fw_core")
-
-
-def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
-
-
-def cuts(layer, x0, y0, x1, y1, size, pitch):
-    """Fill a rectangle with square cuts, centred on it"""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            box(layer, round(x, 3), round(y, 3), round(x + size, 3), round(y + size, 3))
-
-
-def via1(x, y):
-    box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def via2(x, y):
-    box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(MET2, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
-    box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def label(text, layer, x, y, pin=False):
-    top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=PIN if pin else TEXT))
-
-
-def pin(text, layer, x0, y0, x1, y1):
-    box((layer[0], PIN), x0, y0, x1, y1)
-    label(text, layer, (x0 + x1) / 2, (y0 + y1) / 2, pin=True)
-
-
-def tap_strip(x0, y0, x1, y1, contacts=True):
-    """p-tap with li, contacted unless it joins a contacted strip"""
-    box(TAP, x0, y0, x1, y1)
-    box(PSDM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    box(LI, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
-    if contacts:
-        cuts(LICON, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.68)
 
 
 def parse():
@@ -120,52 +82,51 @@ def pnp_roles(emitters):
     return roles
 
 
-def spread(counts):
-    """Interleave groups so that each is spread evenly over the slots"""
-    keyed = []
-    for order, (group, count) in enumerate(counts.items()):
-        keyed += [((index + 0.5) / count, order, group) for index in range(count)]
-    return [group for _, _, group in sorted(keyed)]
-
-
 def resistor_slots(resistors):
-    """Map each resistor to a slot about the array centre
+    """Map each resistor to its slot about the centre of the row
 
-    Every group is mirrored about the centre slot, which holds the divider's upper
-    unit. The odd unit of each leg's upper R2 sits either side of it, and each
-    parallel pair takes two mirrored slots.
+    Leg B takes the mirror image of every place of leg A. The series units of each R2 run outward on
+    the right, cross once and come back inward on the left to the parallel pair beside the taps.
     """
-    half = spread({"dl": 17, "au": 9, "bu": 9, "at": 4, "bt": 4, "r1": 1})
-    group_at = {0: "dt", 1: "au", -1: "bu"}
-    for position, group in enumerate(half, start=2):
-        group_at[position] = group_at[-position] = group
-    positions = {}
-    for position, group in sorted(group_at.items()):
-        positions.setdefault(group, []).append(position)
+    half = {"A": [], "B": [], "D": [], "a": [], "b": [], "p": [], "R": [], "U": [], "e": []}
+    for position, kind in enumerate(RIGHT_HALF, start=1):
+        half[kind].append(position)
+    mirror = {"A": "B", "B": "A", "a": "b", "b": "a"}
+    places = {kind: [-position for position in half[mirror.get(kind, kind)]] + half[kind] for kind in half}
 
-    slots = {"xrd_top": 0}
-    for index, position in enumerate(positions["dl"]):
-        slots[f"xrd_{index + 1}"] = position
-    for index, position in enumerate(positions["r1"]):
-        slots[f"xr1_{index + 1}"] = position
+    (r1,), (upper,) = half["R"], half["U"]
+    slots = {"xrd_1": 0, "xr1_1": -r1, "xr1_2": r1, "xrd_top_1": -upper, "xrd_top_2": upper}
+    slots.update({"xr2a_p1": -half["p"][1], "xr2a_p2": -half["p"][0], "xr2b_p1": half["p"][1], "xr2b_p2": half["p"][0]})
 
-    for leg in "ab":
-        upper = positions[f"{leg}u"]
-        inner = min(position for position in upper if position > 1)
-        slots[f"xr2{leg}_p1"], slots[f"xr2{leg}_p2"] = -inner, inner
-        series = [position for position in upper if abs(position) != inner]
-        for index, position in enumerate(series):
-            slots[f"xr2{leg}_{index + 1}"] = position
-        taps = sorted(position for position in positions[f"{leg}t"] if position > 0)
-        for index, position in enumerate(taps):
-            slots[f"xt{leg}_{index + 1}a"], slots[f"xt{leg}_{index + 1}b"] = -position, position
+    # Run the R2 chains and the divider outward on the right, then inward on the left
+    right, left = sorted(p for p in places["A"] if p > 0), sorted(p for p in places["A"] if p < 0)
+    for index, position in enumerate(right + left):
+        slots[f"xr2a_{index + 1}"] = position
+        slots[f"xr2b_{index + 1}"] = -position
+    right, left = sorted(p for p in places["D"] if p > 0), sorted(p for p in places["D"] if p < 0)
+    for index, position in enumerate(right + left):
+        slots[f"xrd_{index + 2}"] = position
 
-    assert sorted(slots) == sorted(name for name in resistors if not name.startswith("xrdum")), "unplaced resistor"
+    # Chain the tap stages toward the centre, ending beside Q1's drop and R1
+    tap_a = sorted(places["a"])
+    stages = [tap_a[0:2], tap_a[2:4], tap_a[6:8], tap_a[4:6]]
+    for index, (first, second) in enumerate(stages):
+        slots[f"xta_{index + 1}a"], slots[f"xta_{index + 1}b"] = first, second
+        slots[f"xtb_{index + 1}a"], slots[f"xtb_{index + 1}b"] = -second, -first
+
     dummies = sorted(name for name in resistors if name.startswith("xrdum"))
-    end = max(abs(position) for position in slots.values())
-    for index, name in enumerate(dummies):
-        side = -1 if index < len(dummies) // 2 else 1
-        slots[name] = side * (end + 1 + index % (len(dummies) // 2))
+    ends = sorted(places["e"])
+    for name, position in zip(dummies, ends):
+        slots[name] = position
+
+    assert sorted(slots) == sorted(resistors), "unplaced or unknown resistor"
+    assert len(set(slots.values())) == len(slots), "two resistors in one slot"
+
+    # Check that every matched part is centred on the middle slot
+    parts = {"R2a": "xr2a_", "R2b": "xr2b_", "tap A": "xta_", "tap B": "xtb_", "R1": "xr1_", "divider upper": "xrd_top_", "divider lower": "xrd_"}
+    for part, prefix in parts.items():
+        members = [slot for name, slot in slots.items() if name.startswith(prefix) and not (prefix == "xrd_" and name.startswith("xrd_top_"))]
+        assert sum(members) == 0, f"{part} is off the centre of the row"
     return slots
 
 
@@ -187,53 +148,75 @@ def node_sides(resistors):
     return side
 
 
-def resistor(x, y):
-    """One res_high_po_1p41 segment, poly from (x, y)"""
-    box(POLY, x, y, x + RES_WIDTH, y + RES_LENGTH)
-    box(POLYRES, x, y + RES_HEAD, x + RES_WIDTH, y + RES_HEAD + RES_BODY)
-    box(RPM, x - 0.2, y - 0.2, x + RES_WIDTH + 0.2, y + RES_LENGTH + 0.2)
-    box(PSDM, x - 0.11, y - 0.11, x + RES_WIDTH + 0.11, y + RES_LENGTH + 0.11)
-    for head in (y, y + RES_HEAD + RES_BODY):
-        for slot in (0.255, 0.965):
-            box(LICON, x + slot, head + 0.04, x + slot + 0.19, head + 2.04)
-        box(LI, x, head - 0.04, x + RES_WIDTH, head + 2.12)
-        centre = x + RES_WIDTH / 2
-        cuts(MCON, centre - 0.085, head + 0.2, centre + 0.085, head + 1.88, 0.17, 0.36)
-        box(MET1, centre - 0.25, head + 0.14, centre + 0.25, head + 1.94)
+def mirror_net(net):
+    """The net of leg B that mirrors a net of leg A, and back"""
+    swap = {"a": "b", "b": "a"}
+    if net in ("sa", "sb"):
+        return "s" + swap[net[1]]
+    if net[:2] in ("ta", "tb"):
+        return "t" + swap[net[1]] + net[2:]
+    if net[:1] in swap and net[1:].lstrip("m").isdigit() or net in ("am", "bm"):
+        return swap[net[0]] + net[1:]
+    return None
 
 
-def assign_tracks(spans):
-    """Left-edge track assignment of (start, end, net) spans"""
-    ends, tracks = [], {}
-    for start, end, net in sorted(spans):
-        for index, last in enumerate(ends):
-            if start - last >= TRACK_GAP:
-                ends[index] = end
-                tracks[net] = index
+def assign_tracks(items, gap=0.5):
+    """Give each item a track, where an item is a list of (net, start, end) that share one
+
+    Mirrored nets come as one item, so both lie at the same depth. Where the two overlap they
+    take neighbouring tracks. The nets of the low-value arms are placed first, nearest the row.
+    """
+    occupied, tracks = [], {}
+
+    def free(level, start, end):
+        return level >= len(occupied) or all(end + gap <= low or start >= high + gap for low, high in occupied[level])
+
+    def take(level, start, end):
+        while level >= len(occupied):
+            occupied.append([])
+        occupied[level].append((start, end))
+
+    def order(spans):
+        return (not any(net in NEAR for net, _, _ in spans), min(start for _, start, _ in spans), spans[0][0])
+
+    for item in sorted(items, key=order):
+        overlap = len(item) == 2 and not (item[0][2] + gap <= item[1][1] or item[1][2] + gap <= item[0][1])
+        level = 0
+        while True:
+            if overlap:
+                (net_a, start_a, end_a), (net_b, start_b, end_b) = item
+                if free(level, start_a, end_a) and free(level + 1, start_b, end_b):
+                    take(level, start_a, end_a)
+                    take(level + 1, start_b, end_b)
+                    tracks[net_a], tracks[net_b] = level, level + 1
+                    break
+            elif all(free(level, start, end) for _, start, end in item):
+                for net, start, end in item:
+                    take(level, start, end)
+                    tracks[net] = level
                 break
-        else:
-            tracks[net] = len(ends)
-            ends.append(end)
-    return tracks, len(ends)
+            level += 1
+    return tracks, len(occupied)
 
 
-def pair_column(fingers, x0, y0, mirror, buses):
-    """One netlist row of the pair, fingers stacked upward, gates to the right (or left when mirrored)"""
+def pair_column(fingers, x0, y0, mirror, buses, ring):
+    """One netlist row of the pair, fingers stacked upward, gates to the right (or left when mirrored), tied out to the ring at x = ring"""
 
     def at(x):
         return x0 - x if mirror else x0 + x
 
     def rect(layer, a, b, c, d):
-        box(layer, at(a), y0 + b, at(c), y0 + d)
+        box(top, layer, at(a), y0 + b, at(c), y0 + d)
 
     # Frame every finger with p-tap, contacted on the strips between fingers
     left_tap, right_tap = (-1.3, -0.7), (61.2, 61.8)
     height = len(fingers) * FINGER_PITCH
     for index in range(len(fingers) + 1):
         y = index * FINGER_PITCH - 1.0
-        tap_strip(min(at(left_tap[0]), at(right_tap[1])), y0 + y, max(at(left_tap[0]), at(right_tap[1])), y0 + y + 0.6, contacts=index > 0)
+        tap_strip(top, min(at(left_tap[0]), at(right_tap[1])), y0 + y, max(at(left_tap[0]), at(right_tap[1])), y0 + y + 0.6, contacts=index > 0)
+        box(top, LI, ring, y0 + y + 0.05, at(left_tap[0] + 0.3), y0 + y + 0.55)
     for x_a, x_b in (left_tap, right_tap):
-        tap_strip(min(at(x_a), at(x_b)), y0 - 1.0, max(at(x_a), at(x_b)), y0 + height - 0.4, contacts=False)
+        tap_strip(top, min(at(x_a), at(x_b)), y0 - 1.0, max(at(x_a), at(x_b)), y0 + height - 0.4, contacts=False)
 
     # Draw each finger as its own diffusion
     for index, (_, drain, gate, source) in enumerate(fingers):
@@ -243,7 +226,8 @@ def pair_column(fingers, x0, y0, mirror, buses):
         rect(LVTN, -0.18, y + FINGER_SD - 0.18, FINGER_W + 0.18, y + FINGER_SD + FINGER_L + 0.18)
         rect(POLY, -0.44, y + FINGER_SD, 60.75, y + FINGER_SD + FINGER_L)
 
-        # Run the source and drain strips out to their buses
+        # Run the source and drain strips out to their buses. A tail strip reaches on under d2 and a
+        # d1 strip under tail, so that tail crosses d1 and d2 equally often.
         for net, strip in ((source, y), (drain, y + FINGER_SD + FINGER_L)):
             low, high = strip + 0.06, strip + 0.23
             count = int((FINGER_W - 0.4 - 0.17) / 0.34) + 1
@@ -253,8 +237,9 @@ def pair_column(fingers, x0, y0, mirror, buses):
             for k in range(int((FINGER_W - 0.4 - 0.17) / 0.36) + 1):
                 rect(MCON, 0.2 + 0.36 * k, low, 0.37 + 0.36 * k, high)
             bus = buses[net]
-            rect(MET1, bus, low - 0.03, FINGER_W - 0.05, high + 0.03)
-            via1(at(bus), y0 + (low + high) / 2)
+            reach = {"tail": buses["d2"], "d1": buses["tail"]}.get(net, bus)
+            rect(MET1, reach - 0.16, low - 0.03, FINGER_W - 0.05, high + 0.03)
+            via1_cut(top, at(bus), y0 + (low + high) / 2)
 
         # Contact the gate beyond the diffusion
         low, high = y + FINGER_SD + 0.21, y + FINGER_SD + FINGER_L - 0.21
@@ -268,168 +253,257 @@ def pair_column(fingers, x0, y0, mirror, buses):
         for k in range(mcons):
             rect(MCON, 60.45, low + 0.36 * k, 60.62, low + 0.36 * k + 0.17)
         rect(MET1, 60.39, low - 0.06, 60.68, low + 0.36 * (mcons - 1) + 0.23)
-        # Offset the gate stubs of the two columns, which overlap over the shared gate buses
-        middle = y + FINGER_SD + FINGER_L / 2 + (-0.6 if mirror else 0.6)
+        middle = y + FINGER_SD + FINGER_L / 2
         if gate == "vss":
             rect(MET1, 60.39, middle - 0.16, 61.7, middle + 0.16)
             rect(MCON, 61.42, middle - 0.085, 61.59, middle + 0.085)
         else:
-            rect(MET1, 60.39, middle - 0.16, buses[gate], middle + 0.16)
-            via1(at(buses[gate]), y0 + middle)
+            rect(MET1, 60.39, middle - 0.16, buses[gate] + 0.16, middle + 0.16)
+            via1_cut(top, at(buses[gate]), y0 + middle)
     return height
 
 
 def build():
     resistors, fingers, emitters = parse()
     roles = pnp_roles(emitters)
-    group = sorted(position for position, net in roles.items() if net == "qb")
+    q2_places = sorted(position for position, net in roles.items() if net == "qb")
     library = gdstk.Library("fw_core", unit=1e-6, precision=1e-9)
     pnp = gdstk.read_gds(str(PNP_GDS)).cells[0]
     library.add(pnp)
 
-    # Place the PNP array in the lower left corner, the pair to its right
-    pnp_x = pnp_y = RING + 1.2
-    left = pnp_x + 5 * PNP_PITCH + 0.26 + 9.8
-    column_y = RING + 0.4
+    # Stack the joiners of the pair's buses along the bottom, d1 nearest the pair
+    joiner_y = {"d2": RING + 0.8, "tail": RING + 1.6, "d1": RING + 2.4}
+    column_y = joiner_y["d1"] + 1.8
+
+    # Place the pair's columns either side of the PNP array, the right one mirrored with A and B exchanged
+    buses = {"d1": -2.0, "tail": -2.8, "d2": -3.6, "sa": 62.6, "sb": 63.4}
+    left = RING + 4.5
+    pnp_x = left + buses["sb"] + 0.2 + 1.5
+    width = 2 * pnp_x + 4 * PNP_PITCH + 6.7
+    centre = width / 2
+    right = width - left
+    right_buses = dict(buses, sa=63.4, sb=62.6)
+    pair_column(fingers[:6], left, column_y, False, buses, RING / 2)
+    height = pair_column(fingers[6:], right, column_y, True, right_buses, width - RING / 2)
+    pair_top = column_y + height - 0.4
+    pnp_y = pair_top - 4 * PNP_PITCH - 6.7
 
     def emitter(column, row):
         return pnp_x + column * PNP_PITCH + 3.35, pnp_y + row * PNP_PITCH + 3.35
 
-    # Draw the pair's two netlist rows, the second mirrored so that both face the gate buses
-    buses = {"tail": -2.0, "d1": -2.8, "d2": -3.6, "sa": 62.6, "sb": 63.4}
-    pair_column(fingers[:6], left, column_y, False, buses)
-    height = pair_column(fingers[6:], left + 126.0, column_y, True, dict(buses, sa=63.4, sb=62.6))
-    gate_top = column_y + height + 0.2
+    # Join the pair's buses of both columns along the bottom
+    for net, y in joiner_y.items():
+        x_left, x_right = left + buses[net], right - buses[net]
+        for x in (x_left, x_right):
+            box(top, MET2, x - 0.2, y - 0.2, x + 0.2, column_y + height - 0.4)
+        box(top, MET2, x_left - 0.2, y - 0.2, x_right + 0.2, y + 0.2)
 
-    # Run the gate buses up, and join the drain and tail buses of both columns above the pair
-    for net in ("sa", "sb"):
-        x = left + buses[net]
-        box(MET2, x - 0.2, column_y, x + 0.2, gate_top + 0.16)
-    cross = {}
-    for level, net in enumerate(("tail", "d1", "d2")):
-        y = gate_top + 1.0 + 0.8 * level
-        cross[net] = (left + buses[net], left + 126.0 - buses[net], y)
-        for x in cross[net][:2]:
-            box(MET2, x - 0.2, column_y, x + 0.2, y + 0.2)
-        box(MET2, cross[net][0] - 0.2, y - 0.2, cross[net][1] + 0.2, y + 0.2)
-    cross_top = gate_top + 2.8
-    width = left + 126.0 + 3.8 + 2.0 + RING
+    # Run the gate buses up to the channel
+    gate_x = {"sa": [left + buses["sa"], right - right_buses["sa"]], "sb": [left + buses["sb"], right - right_buses["sb"]]}
+    gate_top = pair_top + 1.6
+    for net, xs in gate_x.items():
+        for x in xs:
+            box(top, MET2, x - 0.2, column_y - 1.0, x + 0.2, gate_top)
 
-    # Centre the resistor row over the core
+    # Lay the row out about the cell centre
     slots = resistor_slots(resistors)
     sides = node_sides(resistors)
-    end = max(slots.values())
-    array_x = width / 2 - RES_WIDTH / 2
-    edge = array_x - end * RES_PITCH
+    end = max(abs(position) for position in slots.values())
 
     def head_x(name):
-        return array_x + slots[name] * RES_PITCH + RES_WIDTH / 2
+        return centre + slots[name] * RES_PITCH
 
-    # Collect each channel net's heads, and what it must reach beyond them
+    # Collect each net's heads on each side, skipping the dummies
     heads = {"bottom": {}, "top": {}}
     for name, nodes in resistors.items():
         if not name.startswith("xrdum"):
             for node in nodes:
-                heads[sides[node]].setdefault(node, []).append(head_x(name))
+                heads[sides[node]].setdefault(node, []).append(slots[name])
+    occupied = {side: {slot: net for net, places in nets.items() for slot in places} for side, nets in heads.items()}
     vss_heads = heads["top"].pop("vss")
-    # Drop qb beside Q1's column, never in it, so that the two met3 drops cannot meet
-    qb_drop = next(position for position in group if position[0] != Q1_POSITION[0])
-    drops = {"qa": emitter(*Q1_POSITION), "qb": emitter(*qb_drop), "sa": (left + buses["sa"], gate_top), "sb": (left + buses["sb"], gate_top)}
-    reach = {"bottom": {net: [x] for net, (x, _) in drops.items()}, "top": {}}
-    reach["bottom"]["vtop"] = reach["top"]["vbg"] = [edge]
 
-    # Give every channel net a track
-    tracks = {}
-    for side in heads:
-        spans = {net: xs + reach[side].get(net, []) for net, xs in heads[side].items()}
-        index, count = assign_tracks([(min(xs) - 0.2, max(xs) + 0.2, net) for net, xs in spans.items()])
-        tracks[side] = (spans, index, count)
-    array_y = max(cross_top + 1.5, pnp_y + 5 * PNP_PITCH + 1.2) + tracks["bottom"][2] * TRACK_PITCH + 0.8
-    core_height = array_y + RES_LENGTH + 0.8 + tracks["top"][2] * TRACK_PITCH + 1.0 + RING
+    # Join neighbouring heads of a net in the row, and bridge one foreign head on met2
+    jumpers = {"bottom": [], "top": []}
+    bridges = {"bottom": [], "top": []}
+    tracked = {"bottom": {}, "top": {}}
+    for side, nets in heads.items():
+        for net, places in nets.items():
+            places = sorted(places)
+            for first, second in zip(places, places[1:]):
+                if second - first == 1:
+                    jumpers[side].append((first, second))
+            if net in DROPS:
+                continue
+            foreign = [occupied[side].get(slot) for slot in range(places[0], places[-1]) if slot not in places]
+            if len(foreign) == 1 and foreign[0] not in DROPS and net not in ("sa", "sb"):
+                bridges[side].append((net, places))
+            elif foreign or net in ("sa", "sb", "vtop"):
+                tracked[side][net] = places
+    reach = {"sa": gate_x["sa"], "sb": gate_x["sb"], "vtop": [centre]}
+
+    # Give every tracked net a track, mirrored nets at one depth and long ones on met3 furthest out
+    spans, layers, levels, depth = {}, {}, {}, {}
+    for side, nets in tracked.items():
+        spans[side], layers[side], levels[side], depth[side] = {}, {}, {}, 0
+        for net, places in nets.items():
+            xs = [centre + place * RES_PITCH for place in places] + (reach.get(net, []) if side == "bottom" else [])
+            spans[side][net] = (min(xs) - RES_PAD / 2, max(xs) + RES_PAD / 2)
+            layers[side][net] = MET3 if spans[side][net][1] - spans[side][net][0] > LONG_TRACK else MET2
+        for metal in (MET2, MET3):
+            chosen = sorted(net for net in nets if layers[side][net] == metal)
+            items, seen = [], set()
+            for net in chosen:
+                if net not in seen:
+                    group = [net] + [partner for partner in [mirror_net(net)] if partner in chosen and partner not in seen]
+                    seen.update(group)
+                    items.append([(member, *spans[side][member]) for member in group])
+            found, count = assign_tracks(items)
+            levels[side].update({net: level + depth[side] for net, level in found.items()})
+            depth[side] += count
+
+    # Stack the lower parts, the bottom channel, the row and the top channel
+    array_top = pnp_y + 4 * PNP_PITCH + 6.7
+    qb_bar = (array_top + 0.6, array_top + 2.6)
+    jog = (qb_bar[1] + 0.5, qb_bar[1] + 2.5)
+    lower_top = max(gate_top, jog[1]) + 1.0
+    array_y = lower_top + depth["bottom"] * TRACK_PITCH + 1.0
+    core_height = array_y + RES_LENGTH + 1.0 + depth["top"] * TRACK_PITCH + 1.0 + RING
 
     def track_y(side, net):
+        level = levels[side][net]
         if side == "bottom":
-            return array_y - 0.8 - tracks[side][1][net] * TRACK_PITCH
-        return array_y + RES_LENGTH + 0.8 + tracks[side][1][net] * TRACK_PITCH
+            return array_y - 0.6 - TRACK_WIDTH / 2 - level * TRACK_PITCH
+        return array_y + RES_LENGTH + 0.6 + TRACK_WIDTH / 2 + level * TRACK_PITCH
+
+    def pad_y(side):
+        return (array_y + 0.14, array_y + 1.94) if side == "bottom" else (array_y + RES_LENGTH - RES_HEAD + 0.14, array_y + RES_LENGTH - RES_HEAD + 1.94)
 
     # Draw the resistors under one NPC, as neighbours are closer than its spacing
     for name in resistors:
-        resistor(array_x + slots[name] * RES_PITCH, array_y)
-    box(NPC, edge - 0.095, array_y - 0.095, array_x + end * RES_PITCH + RES_WIDTH + 0.095, array_y + RES_LENGTH + 0.095)
+        resistor(top, head_x(name) - RES_WIDTH / 2, array_y)
+    edge = centre - end * RES_PITCH - RES_WIDTH / 2
+    box(top, NPC, edge - 0.095, array_y - 0.095, 2 * centre - edge + 0.095, array_y + RES_LENGTH + 0.095)
 
-    # Draw the tracks, with a stub from each head
-    for side, (spans, _, _) in tracks.items():
-        head_y = array_y + 1.0 if side == "bottom" else array_y + RES_LENGTH - 1.0
-        for net, xs in spans.items():
+    # Join neighbouring pads and bridge single foreign pads
+    for side in ("bottom", "top"):
+        low, high = pad_y(side)
+        for first, second in jumpers[side]:
+            box(top, MET1, centre + first * RES_PITCH, low, centre + second * RES_PITCH, high)
+        for net, places in bridges[side]:
+            for place in places:
+                x = centre + place * RES_PITCH
+                via1(top, x - RES_PAD / 2, low, x + RES_PAD / 2, high)
+            box(top, MET2, centre + places[0] * RES_PITCH - RES_PAD / 2, low, centre + places[-1] * RES_PITCH + RES_PAD / 2, high)
+
+    # Draw the tracks, with a stub and a via array from each pad
+    for side in ("bottom", "top"):
+        low, high = pad_y(side)
+        for net, (start, stop) in spans[side].items():
             y = track_y(side, net)
-            box(MET2, min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
-            for x in heads[side][net]:
-                box(MET1, x - 0.16, y, x + 0.16, head_y)
-                via1(x, y)
-    for x in vss_heads:
-        box(MET1, x - 0.16, array_y + RES_LENGTH - 1.0, x + 0.16, core_height - RING / 2)
+            y0, y1 = y - TRACK_WIDTH / 2, y + TRACK_WIDTH / 2
+            box(top, layers[side][net], start, y0, stop, y1)
+            for place in tracked[side][net]:
+                x = centre + place * RES_PITCH
+                x0, x1 = x - RES_PAD / 2, x + RES_PAD / 2
+                box(top, MET1, x0, y1 if side == "bottom" else high, x1, low if side == "bottom" else y0)
+                via1(top, x0, y0, x1, y1)
+                if layers[side][net] == MET3:
+                    via2(top, x0, y0, x1, y1)
+    for place in vss_heads:
+        x = centre + place * RES_PITCH
+        box(top, MET1, x - RES_PAD / 2, pad_y("top")[0], x + RES_PAD / 2, core_height - RING / 2)
 
-    # Drop the emitter and gate nets on met3 from the bottom channel
-    for net, (x, y) in drops.items():
-        y_track = track_y("bottom", net)
-        via2(x, y_track)
-        box(MET3, x - 0.2, y - 0.2, x + 0.2, y_track + 0.2)
-        via2(x, y)
-        if net in ("qa", "qb"):
-            box(MET2, x - 0.16, y - 0.76, x + 0.16, y)
-            via1(x, y - 0.6)
+    # Drop the gate nets on met3 from the bottom channel
+    landings = {net: [(x, (gate_top - 0.7, gate_top)) for x in gate_x[net]] for net in ("sa", "sb")}
+    for net, targets in landings.items():
+        y = track_y("bottom", net)
+        for x, landing in targets:
+            via2(top, x - 0.2, y - TRACK_WIDTH / 2, x + 0.2, y + TRACK_WIDTH / 2)
+            box(top, MET3, x - 0.2, landing[0], x + 0.2, y)
+            via2(top, x - 0.2, landing[0], x + 0.2, landing[1])
+
+    # Stack qa and qb up from their pads and drop them on met3
+    low, high = pad_y("bottom")
+    drop = {}
+    for net in DROPS:
+        places = heads["bottom"][net]
+        for place in places:
+            x = centre + place * RES_PITCH
+            via1(top, x - RES_PAD / 2, low, x + RES_PAD / 2, high)
+            via2(top, x - RES_PAD / 2, low, x + RES_PAD / 2, high)
+        drop[net] = (centre + min(places) * RES_PITCH - RES_PAD / 2, centre + max(places) * RES_PITCH + RES_PAD / 2)
+    box(top, MET3, drop["qb"][0], qb_bar[0], drop["qb"][1], high)
+    via2(top, drop["qb"][0], qb_bar[0], drop["qb"][1], qb_bar[1])
+    box(top, MET3, drop["qa"][0], jog[0], drop["qa"][1], high)
+
+    # Place the PNPs, each emitter stacked up to met3 the same way
+    for column in range(5):
+        for row in range(5):
+            x, y = pnp_x + column * PNP_PITCH, pnp_y + row * PNP_PITCH
+            top.add(gdstk.Reference(pnp, (x, y)))
+            via1(top, x + 2.0, y + 2.0, x + 4.7, y + 4.7)
+            via2(top, x + 2.0, y + 2.0, x + 4.7, y + 4.7)
+
+            # Tie the base to the collector, and a dummy's emitter to its base
+            box(top, LI, x + 0.4, y + 3.0, x + 1.2, y + 3.7)
+            if roles[(column, row)] == "vss":
+                box(top, LI, x + 1.0, y + 3.0, x + 1.8, y + 3.7)
+
+    # Lead Q2 out on met2 and Q1 on met3 to the gap on the right. Every Q1 and Q2 gets the same
+    # stub over its emitter's edge on both metals, so that each emitter has the same metal above it.
+    qb_lines = sorted({pnp_x + column * PNP_PITCH for column, _ in q2_places})
+    for (column, row), net in roles.items():
+        x, y = pnp_x + column * PNP_PITCH, pnp_y + row * PNP_PITCH
+        if net == "qb":
+            box(top, MET2, x + 4.7, y + 2.75, x + 7.8, y + 3.95)
+            box(top, MET3, x + 4.7, y + 2.75, x + 5.15, y + 3.95)
+        elif net == "qa":
+            box(top, MET2, x + 4.7, y + 2.75, x + 5.15, y + 3.95)
+            box(top, MET3, x + 4.7, y + 2.75, x + 7.9, y + 3.95)
+            box(top, MET3, x + 6.0, y + 2.75, x + 7.9, jog[1])
+            box(top, MET3, min(x + 6.0, drop["qa"][0]), jog[0], max(x + 7.9, drop["qa"][1]), jog[1])
+
+    # Run qb up the gaps to a bar above the array
+    for line in qb_lines:
+        lowest = min(pnp_y + row * PNP_PITCH for column, row in q2_places if pnp_x + column * PNP_PITCH == line)
+        box(top, MET2, line + 5.6, lowest + 2.75, line + 7.8, qb_bar[1])
+    box(top, MET2, min(qb_lines[0] + 5.6, drop["qb"][0]), qb_bar[0], max(qb_lines[-1] + 7.8, drop["qb"][1]), qb_bar[1])
 
     # Tie both heads of the end dummies to the ring
     for name in resistors:
         if name.startswith("xrdum"):
             outer = RING / 2 if slots[name] < 0 else width - RING / 2
             for head in (array_y + 0.14, array_y + RES_HEAD + RES_BODY + 0.14):
-                box(MET1, outer, head, head_x(name), head + 1.8)
+                box(top, MET1, outer, head, head_x(name), head + 1.8)
 
-    # Place the PNPs, Q1 at the centre, its eight Q2 around it and the dummies outside
-    for column in range(5):
-        for row in range(5):
-            x, y = pnp_x + column * PNP_PITCH, pnp_y + row * PNP_PITCH
-            top.add(gdstk.Reference(pnp, (x, y)))
-
-            # Tie the base to the collector, and a dummy's emitter to its base
-            box(LI, x + 0.4, y + 3.0, x + 1.2, y + 3.7)
-            if roles[(column, row)] == "vss":
-                box(LI, x + 1.0, y + 3.0, x + 1.8, y + 3.7)
-
-    # Join neighbouring Q2 emitters on met1
-    for column, row in group:
-        for dx, dy in ((1, 0), (0, 1)):
-            if (column + dx, row + dy) in group:
-                x, y = emitter(column, row)
-                box(MET1, x - 0.25, y - 0.25, x + dx * PNP_PITCH + 0.25, y + dy * PNP_PITCH + 0.25)
-
-    # Tie the shared collectors to the ring
+    # Tie the shared collectors down to the ring
     for step in (0, 2, 4):
-        box(LI, pnp_x + step * PNP_PITCH + 3.0, RING / 2, pnp_x + step * PNP_PITCH + 3.8, pnp_y + 0.5)
-        box(LI, RING / 2, pnp_y + step * PNP_PITCH + 3.0, pnp_x + 0.5, pnp_y + step * PNP_PITCH + 3.8)
+        box(top, LI, pnp_x + step * PNP_PITCH + 3.0, RING / 2, pnp_x + step * PNP_PITCH + 3.8, pnp_y + 0.5)
 
     # Draw the substrate ring
     sides_of_ring = ((0, 0, width, RING), (0, core_height - RING, width, core_height), (0, RING, RING, core_height - RING), (width - RING, RING, width, core_height - RING))
     for x0, y0, x1, y1 in sides_of_ring:
-        box(TAP, x0, y0, x1, y1)
-        box(PSDM, max(x0 - 0.125, 0), max(y0 - 0.125, 0), min(x1 + 0.125, width), min(y1 + 0.125, core_height))
-        box(LI, x0, y0, x1, y1)
-        box(MET1, x0, y0, x1, y1)
-        cuts(LICON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.68)
-        cuts(MCON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.68)
+        box(top, TAP, x0, y0, x1, y1)
+        box(top, PSDM, max(x0 - 0.125, 0), max(y0 - 0.125, 0), min(x1 + 0.125, width), min(y1 + 0.125, core_height))
+        box(top, LI, x0, y0, x1, y1)
+        box(top, MET1, x0, y0, x1, y1)
+        cuts(top, LICON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.68)
+        cuts(top, MCON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.68)
 
     # Label the ports, then the inner nets that benches and the centroid measurement name
-    for net, (_, _, y) in cross.items():
-        pin(net, MET2, left + 20.0, y - 0.2, left + 22.0, y + 0.2)
-    for net, side in (("vtop", "bottom"), ("vbg", "top")):
-        y = track_y(side, net)
-        pin(net, MET2, edge - 0.2, y - TRACK_WIDTH / 2, edge + 1.8, y + TRACK_WIDTH / 2)
-    pin("vss", MET1, 0, 0, width, RING)
-    for net, name in (("sa", "xr2a_p1"), ("sb", "xr2b_p1"), ("rb", "xr1_1")):
-        label(net, MET1, head_x(name), array_y + 1.0)
-    for net, position in (("qa", Q1_POSITION), ("qb", group[0])):
-        label(net, MET1, *emitter(*position))
+    for net, y in joiner_y.items():
+        pin(top, net, MET2, centre - 1.0, y - 0.2, centre + 1.0, y + 0.2)
+    y = track_y("bottom", "vtop")
+    pin(top, "vtop", MET2, centre - 0.6, y - TRACK_WIDTH / 2, centre + 0.6, y + TRACK_WIDTH / 2)
+    x, y = head_x("xrd_top_2"), track_y("bottom", "vtrim")
+    pin(top, "vtrim", MET2, x - RES_PAD / 2, y - TRACK_WIDTH / 2, x + RES_PAD / 2, y + TRACK_WIDTH / 2)
+    pin(top, "vss", MET1, 0, 0, width, RING)
+    label(top, "vss", MET1, centre, core_height - RING / 2)
+    label(top, "sa", MET2, gate_x["sa"][0], track_y("bottom", "sa"))
+    label(top, "sb", MET2, gate_x["sb"][1], track_y("bottom", "sb"))
+    label(top, "rb", MET1, head_x("xr1_1"), array_y + 1.0)
+    for net, position in (("qa", Q1_POSITION), ("qb", q2_places[0])):
+        label(top, net, MET1, *emitter(*position))
 
     library.add(top)
     return library, width, core_height

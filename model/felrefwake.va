@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module felrefwake(vdd, vss, en, vref);
-    inout vdd, vss, en, vref;
-    electrical vdd, vss, en, vref;
+module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
+    inout vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref;
+    electrical vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref;
 
     // Internal states, each a node whose voltage obeys ddt(V) = rate. The on-time is kept in
     // microseconds so that every state sits near a volt.
@@ -12,8 +12,8 @@ module felrefwake(vdd, vss, en, vref);
     electrical core_lag1, core_lag2, core_lag3, core_lag4;
     electrical buffer_lag1, buffer_lag2, buffer_lag3, buffer_lag4;
 
-    // enable input and power-down clamps
-    parameter real en_width = 20e-3 from (0:inf);
+    // logic inputs and power-down clamps
+    parameter real logic_width = 20e-3 from (0:inf);
     parameter real clamp_time = 10e-9 from (0:inf);
     parameter real clamp_ohms = 1e3 from (0:inf);
 
@@ -25,7 +25,7 @@ module felrefwake(vdd, vss, en, vref);
     parameter real vtop_release = 0.8 from (0:inf);
     parameter real pull_slew = 2e6 from (0:inf);
     parameter real vtop_final = 1.235 from (0:inf);
-    parameter real vbg_final = 1.2 from (0:inf);
+    parameter real vtrim_final = 1.166 from (0:inf);
 
     // closed loops, from their loop gain
     parameter real core_ugf = 450e3 from (0:inf);
@@ -39,14 +39,20 @@ module felrefwake(vdd, vss, en, vref);
     parameter real idd_sleep = 3e-9 from [0:inf);
 
     real state_farads, step_time, awake, time_on, bias, onset, pulling, released;
-    real core_gain, core_lag, buffer_gain, buffer_lag, vbg, drive, source, sink;
+    real core_gain, core_lag, buffer_gain, buffer_lag, code, tap, vsel, drive, source, sink;
+
+    analog function real logic;
+        input level, supply, width;
+        real level, supply, width;
+        logic = 0.5 * (1 + tanh((level - 0.5 * supply) / width));
+    endfunction
 
     analog begin
         state_farads = 1e-12;
         step_time = 10e-9;
 
         // enable, a logic level at half the supply
-        awake = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / en_width));
+        awake = logic(V(en, vss), V(vdd, vss), logic_width);
 
         // time since en rose, reset by the power-down clamps
         // Leak the timer away over 1 s, so that an operating point with en high has a solution.
@@ -79,14 +85,20 @@ module felrefwake(vdd, vss, en, vref);
         I(vtop) <+ -state_farads * (awake * (pulling * pull_slew + released * core_gain * V(core_lag4))
                                     - (1 - awake) * V(vtop) / clamp_time);
 
-        // divider to vbg
-        vbg = V(vtop) * vbg_final / vtop_final;
+        // trim code, each pin a logic level at half the supply
+        code = 32 * logic(V(trim5, vss), V(vdd, vss), logic_width) + 16 * logic(V(trim4, vss), V(vdd, vss), logic_width)
+             + 8 * logic(V(trim3, vss), V(vdd, vss), logic_width) + 4 * logic(V(trim2, vss), V(vdd, vss), logic_width)
+             + 2 * logic(V(trim1, vss), V(vdd, vss), logic_width) + logic(V(trim0, vss), V(vdd, vss), logic_width);
+
+        // divider and the selected tap of the 64-unit string from vtrim to vtop
+        tap = (vtrim_final + code / 64 * (vtop_final - vtrim_final)) / vtop_final;
+        vsel = V(vtop) * tap;
 
         // buffer in unity gain, the same loop form, running once its bias is up
         buffer_gain = 2 * `M_PI * buffer_ugf;
         buffer_lag = (90 - buffer_pm) / (360 * buffer_ugf) / 4;
         I(buffer_lag1) <+ state_farads * ddt(V(buffer_lag1));
-        I(buffer_lag1) <+ -state_farads * (bias * (vbg - V(vbuffer)) - V(buffer_lag1)) / buffer_lag;
+        I(buffer_lag1) <+ -state_farads * (bias * (vsel - V(vbuffer)) - V(buffer_lag1)) / buffer_lag;
         I(buffer_lag2) <+ state_farads * ddt(V(buffer_lag2));
         I(buffer_lag2) <+ -state_farads * (V(buffer_lag1) - V(buffer_lag2)) / buffer_lag;
         I(buffer_lag3) <+ state_farads * ddt(V(buffer_lag3));

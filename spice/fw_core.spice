@@ -1,5 +1,5 @@
 * Bandgap core and input pair, typed out by gen_fw_core.py
-.subckt fw_core vtop vbg d1 d2 tail vss
+.subckt fw_core vtop vtrim d1 d2 tail vss
 
 * PNP array
 xq1 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40 ; unit emitter at the array centre
@@ -95,8 +95,9 @@ xr1_1 rb r1m1 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment, VT ln 8 ac
 xr1_2 r1m1 qb vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment, VT ln 8 across two
 
 * output divider
-xrd_top vtop vbg vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment, ratio 34/35
-xrd_1 vbg dv1 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
+xrd_top_1 vtop dt1 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment, spanned by the trim string
+xrd_top_2 dt1 vtrim vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment, spanned by the trim string
+xrd_1 vtrim dv1 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_2 dv1 dv2 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_3 dv2 dv3 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_4 dv3 dv4 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
@@ -128,8 +129,7 @@ xrd_29 dv28 dv29 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_30 dv29 dv30 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_31 dv30 dv31 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 xrd_32 dv31 dv32 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
-xrd_33 dv32 dv33 vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
-xrd_34 dv33 vss vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
+xrd_33 dv32 vss vss sky130_fd_pr__res_high_po_1p41 l=45 ; unit segment
 
 * resistor end dummies
 xrdum_1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=45 ; shorted dummy

@@ -21,7 +21,7 @@ def netlist():
             segment(f"{prefix}_{index + 1}", nodes[index], nodes[index + 1], reason)
 
     # Write the header and the PNP array
-    lines += ["* Bandgap core and input pair, typed out by gen_fw_core.py", ".subckt fw_core vtop vbg d1 d2 tail vss", ""]
+    lines += ["* Bandgap core and input pair, typed out by gen_fw_core.py", ".subckt fw_core vtop vtrim d1 d2 tail vss", ""]
     lines.append("* PNP array")
     lines.append(f"xq1 vss vss qa {PNP} ; unit emitter at the array centre")
     lines += [f"xq2_{index + 1} vss vss qb {PNP} ; one of eight, ratio 1:8" for index in range(8)]
@@ -45,8 +45,8 @@ def netlist():
     lines.append("* R1")
     chain("r1", "rb", "qb", 2, "unit segment, VT ln 8 across two", "r1m")
     lines += ["", "* output divider"]
-    segment("rd_top", "vtop", "vbg", "unit segment, ratio 34/35")
-    chain("rd", "vbg", "vss", 34, "unit segment", "dv")
+    chain("rd_top", "vtop", "vtrim", 2, "unit segment, spanned by the trim string", "dt")
+    chain("rd", "vtrim", "vss", 33, "unit segment", "dv")
     lines += ["", "* resistor end dummies"]
     for index in range(4):
         segment(f"rdum_{index + 1}", "vss", "vss", "shorted dummy")

@@ -70,7 +70,7 @@ def core_record(path, release=6.9e-6, final=1.235, tau=0.3e-6):
         else:
             vtop = final - (final - 0.8) * math.exp(-(t - release) / tau)
         gate = VDD if t < release else 0.0
-        return [VDD if t >= EDGE else 0.0, vtop, g2, gate, 0.9714 * vtop]
+        return [VDD if t >= EDGE else 0.0, vtop, g2, gate, 0.9714 * vtop, 0.9445 * vtop]
     return write(path, blocks.BENCHES["core_start"][1], row, stop=20e-6)
 
 
@@ -85,6 +85,7 @@ def test_core_start_known_figures(tmp_path):
     assert result["vtop_slew_v_per_us"] == pytest.approx(0.1 * 1.235 / rise, rel=0.02)
     assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
     assert result["vbg_v"] == pytest.approx(0.9714 * 1.235, rel=1e-4)
+    assert result["vtrim_v"] == pytest.approx(0.9445 * 1.235, rel=1e-4)
 
 
 def test_core_start_never_released(tmp_path):

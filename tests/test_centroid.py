@@ -24,21 +24,33 @@ HEAD = 2.08
 MOS_PITCH = 3.0
 PAIR_ROWS = (135.0, 150.0)
 
-# Symmetric resistor array as (column, top net, bottom net, group). Nets named n* are unlabelled and joined by li straps.
+# Symmetric resistor array as (column, top net, bottom net, group). The left half mirrors the right with legs A
+# and B exchanged, so both legs have the same centroid and spread. Nets named n* are unlabelled: na1 and nb-1
+# are joined by met1 straps over the heads between, the others by li straps between neighbouring heads.
 RESISTORS = [(0, "rb", "qb", "r1")]
-for side in (-1, 1):
+for side, (a, b) in ((1, ("a", "b")), (-1, ("b", "a"))):
+    bottom = {"a": "qa", "b": "rb"}
     RESISTORS += [
-        (side * 1, "sa", "qa", "leg_a"),
-        (side * 2, "sb", "rb", "leg_b"),
-        (side * 3, "sa", f"na{side}", "leg_a"),
-        (side * 4, "vtop", f"na{side}", "leg_a"),
-        (side * 5, "sb", f"nb{side}", "leg_b"),
-        (side * 6, "vtop", f"nb{side}", "leg_b"),
-        (side * 7, "vtop", "vbg", "divider_upper"),
-        (side * 8, "vbg", "vss", "divider_lower"),
-        (side * 9, "vss", "vss", "resistor_dummy"),
+        (side * 1, f"s{a}", bottom[a], f"tap_{a}"),
+        (side * 2, f"s{b}", bottom[b], f"tap_{b}"),
+        (side * 3, f"s{b}", bottom[b], f"tap_{b}"),
+        (side * 4, f"s{a}", bottom[a], f"tap_{a}"),
+        (side * 5, f"s{a}", f"n{a}{side}", f"r2{a}"),
+        (side * 6, f"n{b}{side}", f"s{b}", f"r2{b}"),
+        (side * 7, f"n{b}{side}", "vtop", f"r2{b}"),
+        (side * 8, "vtop", f"n{a}{side}", f"r2{a}"),
+        (side * 9, "vtop", f"nd{side}", "divider_upper"),
+        (side * 10, "vtrim", f"nd{side}", "divider_upper"),
+        (side * 11, "vtrim", "vss", "divider_lower"),
+        (side * 12, "vss", "vss", "resistor_dummy"),
     ]
-PORTS = {"vtop", "vbg", "vss"}
+PORTS = {"vtop", "vtrim", "vss"}
+UNIT_OHMS = 230.05 * 45 + 254.77
+
+# Q1's path in the drawing below: one mcon, via and via2 cut of 0.2 um, each scaled from its minimum size, and
+# the 0.5 um met3 escape from Q1's centre to its label
+ESCAPE_UM = 4 * PNP_PITCH + PNP_SIZE + 4.5 - (2 * PNP_PITCH + PNP_SIZE / 2)
+QA_PATH_OHMS = 9.3 * 0.17 ** 2 / 0.04 + 4.5 * 0.15 ** 2 / 0.04 + 3.41 + 0.047 * ESCAPE_UM / 0.5
 ABBA = ("DABBAD", "DBAABD")
 GATE_NET = {"A": "sa", "B": "sb", "D": "vss"}
 
@@ -132,8 +144,9 @@ def draw_pnps(drawing, roles):
     drawing.label("vss", "met1", low, low, purpose=16)
 
 
-def draw_resistors(drawing, resistors, shift=None):
-    shift = shift or {}
+def draw_resistors(drawing, resistors, shift=None, links=None):
+    """Resistor columns, with each n* net joined by an li strap or by a drawn link from links"""
+    shift, links = shift or {}, links or {}
     heads = {}
     for column, top_net, bottom_net, group in resistors:
         x = RES_X + column * RES_PITCH
@@ -148,11 +161,51 @@ def draw_resistors(drawing, resistors, shift=None):
             else:
                 drawing.label(net, "li", x, head_y, purpose=16 if net in PORTS else 5)
 
-    # Join internal nets with li straps between neighbouring heads
-    for points in heads.values():
+    # Join internal nets with li straps between neighbouring heads, or with their own link
+    links = {"na1": strap_link, "nb-1": strap_link} | links
+    for net, points in heads.items():
         xs = [x for x, _ in points]
         head_y = points[0][1]
-        drawing.box("li", min(xs), head_y - 0.4, max(xs), head_y + 0.4)
+        if net in links:
+            links[net](drawing, min(xs), max(xs), head_y)
+        else:
+            drawing.box("li", min(xs), head_y - 0.4, max(xs), head_y + 0.4)
+
+
+def contact(drawing, x, y):
+    drawing.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    drawing.box("met1", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+def strap_link(drawing, x0, x1, head_y):
+    """A met1 strap along the heads, contacted only at its two ends"""
+    for x in (x0, x1):
+        contact(drawing, x, head_y)
+    drawing.box("met1", x0, head_y - 0.4, x1, head_y + 0.4)
+
+
+def loop_link(width, depth=20.0, via_hops=False):
+    """A met1 link that runs down from both heads and across, width um wide, optionally hopping through met2
+
+    Each hop adds two single via cuts in series, 2 x 4.5 Ohm.
+    """
+
+    def draw(drawing, x0, x1, head_y):
+        for x in (x0, x1):
+            contact(drawing, x, head_y)
+        bottom = head_y - depth
+        drawing.box("met1", x0 - width / 2, bottom, x0 + width / 2, head_y)
+        drawing.box("met1", x0 - width / 2, bottom, x1 + width / 2, bottom + width)
+        if via_hops:
+            middle = head_y - depth / 2
+            drawing.box("met1", x1 - width / 2, bottom, x1 + width / 2, middle - 1.0)
+            drawing.box("met1", x1 - width / 2, middle + 1.0, x1 + width / 2, head_y)
+            drawing.box("met2", x1 - width / 2, middle - 1.5, x1 + width / 2, middle + 1.5)
+            for y in (middle - 1.25, middle + 1.25):
+                drawing.box("via", x1 - 0.075, y - 0.075, x1 + 0.075, y + 0.075)
+        else:
+            drawing.box("met1", x1 - width / 2, bottom, x1 + width / 2, head_y)
+    return draw
 
 
 def draw_pair(drawing, rows=ABBA):
@@ -175,12 +228,12 @@ def draw_pair(drawing, rows=ABBA):
     drawing.label("tail", "li", 31.5, y + 6.3, purpose=16)
 
 
-def drawn(roles=None, resistors=RESISTORS, shift=None, pair=ABBA, parts=("pnp", "res", "pair")):
+def drawn(roles=None, resistors=RESISTORS, shift=None, pair=ABBA, parts=("pnp", "res", "pair"), links=None):
     drawing = Drawing()
     if "pnp" in parts:
         draw_pnps(drawing, roles or default_roles())
     if "res" in parts:
-        draw_resistors(drawing, resistors, shift)
+        draw_resistors(drawing, resistors, shift, links)
     if "pair" in parts:
         draw_pair(drawing, pair)
     return drawing
@@ -191,8 +244,10 @@ def build(path, **options):
 
 
 def by_name(path):
-    results, _ = centroid.measure(path)
-    return {result.name: result for result in results}
+    return {result.name: result for result in centroid.measure(path).sets}
+
+
+SETS = ["q1_q2", "r2", "taps", "r1_leg_a", "r1_leg_b", "divider", "pair"]
 
 
 def run_script(path, *options, netlist=None):
@@ -216,12 +271,12 @@ def swapped_roles():
 
 def test_symmetric_core_has_no_offset(tmp_path):
     print("centroid: symmetric array, every set centred")
-    results, counts = centroid.measure(build(tmp_path / "symmetric.gds"))
-    print(f"centroid: devices {counts}")
-    assert counts == {"q1": 1, "q2": 8, "pnp_dummy": 16, "resistor_dummy": 2, "gate_dummy": 4, "leg_a": 6, "leg_b": 6, "r1": 1,
-                      "divider_upper": 2, "divider_lower": 2, "pair_a": 4, "pair_b": 4}
-    assert [result.name for result in results] == ["q1_q2", "legs", "r1_r2", "divider", "pair"]
-    for result in results:
+    measurement = centroid.measure(build(tmp_path / "symmetric.gds"))
+    print(f"centroid: devices {measurement.counts}")
+    assert measurement.counts == {"q1": 1, "q2": 8, "pnp_dummy": 16, "resistor_dummy": 2, "gate_dummy": 4, "r2a": 4, "r2b": 4, "tap_a": 4,
+                                  "tap_b": 4, "r1": 1, "divider_upper": 4, "divider_lower": 2, "pair_a": 4, "pair_b": 4}
+    assert [result.name for result in measurement.sets] == SETS
+    for result in measurement.sets:
         print(f"centroid: {result.name} offset {result.offset}")
         assert result.distance_um < 1e-6
         assert result.error_ppm < 1e-5
@@ -267,8 +322,9 @@ def test_counts_and_centroids_of_each_side(tmp_path):
     middle = 2 * PNP_PITCH + PNP_SIZE / 2
     assert (results["q1_q2"].first_count, results["q1_q2"].second_count) == (1, 8)
     assert results["q1_q2"].first_centroid == pytest.approx((middle, middle), abs=1e-6)
-    assert results["r1_r2"].second_count == 12
-    assert results["legs"].first_centroid == pytest.approx((RES_X, RES_Y + RES_LENGTH / 2), abs=1e-6)
+    assert results["r1_leg_a"].second_count == 8
+    assert results["divider"].first_count == 4
+    assert results["r2"].first_centroid == pytest.approx((RES_X, RES_Y + RES_LENGTH / 2), abs=1e-6)
     assert results["pair"].first_centroid == pytest.approx((3 * MOS_PITCH, (PAIR_ROWS[0] + PAIR_ROWS[1]) / 2 + 2.5), abs=1e-6)
 
 
@@ -290,26 +346,36 @@ def test_q1_one_pitch_right(tmp_path):
     assert offset[0] == pytest.approx(9 / 8 * PNP_PITCH, abs=1e-4)
     assert offset[1] == pytest.approx(0.0, abs=1e-6)
     assert results["q1_q2"].error_ppm == pytest.approx(10 * 9 / 8 * PNP_PITCH, abs=1e-3)
-    for name in ("legs", "r1_r2", "divider", "pair"):
+    for name in SETS[1:]:
         assert results[name].distance_um < 1e-6
 
 
 def test_leg_b_shifted_up(tmp_path):
-    print("centroid: leg B shifted 2 um in +y")
-    results = by_name(build(tmp_path / "shifted.gds", shift={"leg_b": 2.0}))
-    print(f"centroid: legs {results['legs'].offset}, r1_r2 {results['r1_r2'].offset}")
-    assert results["legs"].offset == pytest.approx((0.0, -2.0), abs=1e-6)
-    assert results["r1_r2"].offset == pytest.approx((0.0, -1.0), abs=1e-6)
-    assert results["legs"].error_ppm == pytest.approx(20.0, abs=1e-6)
-    assert results["divider"].distance_um < 1e-6
-    assert results["q1_q2"].distance_um < 1e-6
+    print("centroid: leg B, its R2 and its tap, shifted 2 um in +y")
+    results = by_name(build(tmp_path / "shifted.gds", shift={"r2b": 2.0, "tap_b": 2.0}))
+    print(f"centroid: r2 {results['r2'].offset}, r1_leg_b {results['r1_leg_b'].offset}")
+    assert results["r2"].offset == pytest.approx((0.0, -2.0), abs=1e-6)
+    assert results["taps"].offset == pytest.approx((0.0, -2.0), abs=1e-6)
+    assert results["r1_leg_b"].offset == pytest.approx((0.0, -2.0), abs=1e-6)
+    assert results["r2"].error_ppm == pytest.approx(20.0, abs=1e-6)
+    for name in ("r1_leg_a", "divider", "q1_q2"):
+        assert results[name].distance_um < 1e-6
+
+
+def test_tap_a_shifted_down(tmp_path):
+    print("centroid: tap A shifted 1.5 um in -y moves the taps and R1 against leg A only")
+    results = by_name(build(tmp_path / "tap.gds", shift={"tap_a": -1.5}))
+    assert results["taps"].offset == pytest.approx((0.0, -1.5), abs=1e-6)
+    assert results["r1_leg_a"].offset == pytest.approx((0.0, 1.5 * 4 / 8), abs=1e-6)
+    assert results["r2"].distance_um < 1e-6
+    assert results["r1_leg_b"].distance_um < 1e-6
 
 
 def test_divider_lower_shifted_down(tmp_path):
     print("centroid: divider lower part shifted 3 um in -y")
     results = by_name(build(tmp_path / "divider.gds", shift={"divider_lower": -3.0}))
     assert results["divider"].offset == pytest.approx((0.0, 3.0), abs=1e-6)
-    assert results["legs"].distance_um < 1e-6
+    assert results["r2"].distance_um < 1e-6
 
 
 def test_pair_interleaved_without_common_centroid(tmp_path):
@@ -326,11 +392,11 @@ def test_pair_stacked_without_cross_coupling(tmp_path):
     assert results["pair"].offset == pytest.approx((0.0, PAIR_ROWS[0] - PAIR_ROWS[1]), abs=1e-6)
 
 
-@pytest.mark.parametrize("leg_shift, worst_name, worst_um", [(2.0, "q1_q2", 9 / 8 * PNP_PITCH), (12.0, "legs", 12.0)])
+@pytest.mark.parametrize("leg_shift, worst_name, worst_um", [(2.0, "q1_q2", 9 / 8 * PNP_PITCH), (12.0, "r2", 12.0)])
 def test_worst_set_is_printed(tmp_path, leg_shift, worst_name, worst_um):
-    print(f"centroid: Q1 swapped and leg B shifted {leg_shift} um, worst must be {worst_name}")
-    path = build(tmp_path / "both.gds", roles=swapped_roles(), shift={"leg_b": leg_shift})
-    assert centroid.worst(centroid.measure(path)[0]).name == worst_name
+    print(f"centroid: Q1 swapped and R2b shifted {leg_shift} um, worst must be {worst_name}")
+    path = build(tmp_path / "both.gds", roles=swapped_roles(), shift={"r2b": leg_shift})
+    assert centroid.worst(centroid.measure(path).sets).name == worst_name
     done, figures = run_script(path)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
@@ -344,9 +410,14 @@ def test_script_prints_every_set(tmp_path):
     done, figures = run_script(build(tmp_path / "symmetric.gds"))
     print(done.stdout)
     assert done.returncode == 0, done.stderr
-    for name in ("q1_q2", "legs", "r1_r2", "divider", "pair"):
+    for name in SETS:
         assert any(line.startswith(name + " ") for line in done.stdout.splitlines())
-    assert figures == {"centroid_offset_um": 0.0, "gradient_error_ppm": 0.0}
+    assert sorted(figures) == ["centroid_offset_um", "emitter_cover_um2", "gradient_error_ppm", "second_moment_um2", "wiring_mismatch_pct"]
+    assert figures["centroid_offset_um"] == 0.0
+    assert figures["gradient_error_ppm"] == 0.0
+    assert figures["second_moment_um2"] == 0.0
+    assert figures["wiring_mismatch_pct"] == pytest.approx(100 * QA_PATH_OHMS / (UNIT_OHMS / 4), rel=0.02)
+    assert figures["emitter_cover_um2"] == pytest.approx(3.0, abs=1e-3)
 
 
 def write_bytes(path, data):
@@ -388,7 +459,7 @@ BROKEN = {
     "no divider lower": (lambda tmp: build(tmp / "nolower.gds", resistors=[r for r in RESISTORS if r[3] != "divider_lower"]),
                          "set divider has no lower devices"),
     "emitter on d1": (lambda tmp: build(tmp / "d1.gds", roles=default_roles() | {(2, 2): "d1"}), "is on net d1, expected qa or qb or vss"),
-    "unknown resistor part": (lambda tmp: build(tmp / "vtopqa.gds", resistors=relabel(RESISTORS, 7, "vtop", "qa")),
+    "unknown resistor part": (lambda tmp: build(tmp / "vtopqa.gds", resistors=relabel(RESISTORS, 11, "vtop", "qa")),
                               "joining qa, vtop, which is no known part"),
     "resistor on tail": (lambda tmp: build(tmp / "tail.gds", resistors=relabel(RESISTORS, -7, "vtop", "tail")), "is on net tail"),
 }
@@ -429,14 +500,14 @@ def test_label_off_metal_fails(tmp_path):
     print("centroid: a label on no shape must fail")
     drawing = Drawing()
     draw_pnps(drawing, default_roles())
-    drawing.label("vbg", "met3", -50.0, -50.0, purpose=16)
-    with pytest.raises(centroid.CentroidError, match="label vbg .* is on no met3 shape"):
+    drawing.label("vtrim", "met3", -50.0, -50.0, purpose=16)
+    with pytest.raises(centroid.CentroidError, match="label vtrim .* is on no met3 shape"):
         centroid.measure(drawing.save(tmp_path / "stray.gds"))
 
 
 def write_netlist(path, roles=None, resistors=RESISTORS, pair=ABBA, cell="fw_core"):
     """The extracted netlist that the drawing of build() stands for"""
-    lines = [f".subckt {cell} vtop vbg d1 d2 tail vss"]
+    lines = [f".subckt {cell} vtop vtrim d1 d2 tail vss"]
     for net in (roles or default_roles()).values():
         lines.append(f"X{len(lines)} vss vss {net} sky130_fd_pr__pnp_05v5_W3p40L3p40")
     for _, top_net, bottom_net, _ in resistors:
@@ -455,8 +526,8 @@ def write_netlist(path, roles=None, resistors=RESISTORS, pair=ABBA, cell="fw_cor
 def test_netlist_that_matches(tmp_path):
     print("centroid: drawing held to its own netlist")
     gds = build(tmp_path / "core.gds", roles=swapped_roles())
-    results, _ = centroid.measure(gds, write_netlist(tmp_path / "core.spice", roles=swapped_roles()))
-    assert centroid.worst(results).name == "q1_q2"
+    measurement = centroid.measure(gds, write_netlist(tmp_path / "core.spice", roles=swapped_roles()))
+    assert centroid.worst(measurement.sets).name == "q1_q2"
     done, figures = run_script(gds, netlist=tmp_path / "core.spice")
     print(done.stdout)
     assert done.returncode == 0, done.stderr
@@ -472,7 +543,7 @@ def seven_q2():
 
 NETLIST_FAULTS = {
     "one Q2 fewer": (lambda tmp: write_netlist(tmp / "seven.spice", roles=seven_q2()), "the GDS holds 16 pnp_dummy devices and the netlist 17"),
-    "divider unit joined to vss": (lambda tmp: write_netlist(tmp / "divider.spice", resistors=relabel(RESISTORS, 7, "vtop", "vss")),
+    "divider unit joined to vss": (lambda tmp: write_netlist(tmp / "divider.spice", resistors=relabel(RESISTORS, 11, "vtop", "vss")),
                                    "joining vss, vtop, which is no known part"),
     "A finger as a dummy": (lambda tmp: write_netlist(tmp / "gate.spice", pair=("DABBAD", "DBAABD".replace("A", "D", 1))), "the GDS holds 4 gate_dummy devices and the netlist 5"),
     "missing": (lambda tmp: tmp / "absent.spice", "no such netlist"),
@@ -493,4 +564,178 @@ def test_netlist_that_disagrees_fails(tmp_path, case):
     print(done.stderr.strip())
     assert done.returncode != 0
     assert message in done.stderr
+    assert not figures
+
+
+def legs_inside_out(inner, outer):
+    """The symmetric array with one leg's R2 at columns 5 and 6 and the other's at 7 and 8, li straps only"""
+    rows = [row for row in RESISTORS if row[3] not in ("r2a", "r2b")]
+    for side in (-1, 1):
+        rows += [(side * 5, f"s{inner}", f"n{inner}{side}x", f"r2{inner}"), (side * 6, "vtop", f"n{inner}{side}x", f"r2{inner}"),
+                 (side * 7, f"s{outer}", f"n{outer}{side}x", f"r2{outer}"), (side * 8, "vtop", f"n{outer}{side}x", f"r2{outer}")]
+    return rows
+
+
+def test_second_moment_of_legs_one_slot_apart(tmp_path):
+    print("centroid: R2a at columns 5 and 6, R2b at 7 and 8 on both sides, as the legs of the first drawn core lay")
+    results = by_name(build(tmp_path / "outer.gds", resistors=legs_inside_out("a", "b")))
+    spread = ((5 * RES_PITCH) ** 2 + (6 * RES_PITCH) ** 2) / 2 - ((7 * RES_PITCH) ** 2 + (8 * RES_PITCH) ** 2) / 2
+    print(f"centroid: r2 spreads {results['r2'].first_moment_um2:.2f} and {results['r2'].second_moment_um2:.2f} um2, expected difference {spread:.2f}")
+    assert results["r2"].distance_um < 1e-6
+    assert results["r2"].moment_difference_um2 == pytest.approx(spread, abs=1e-3)
+    assert results["taps"].moment_difference_um2 == pytest.approx(0.0, abs=1e-6)
+
+    # Exchanged legs give the opposite sign
+    results = by_name(build(tmp_path / "swapped.gds", resistors=legs_inside_out("b", "a")))
+    assert results["r2"].moment_difference_um2 == pytest.approx(-spread, abs=1e-3)
+
+
+def set_result(name, first_count, moment):
+    return centroid.SetResult(name, "first", "second", first_count, 4, (0.0, 0.0), (0.0, 0.0), moment, 0.0)
+
+
+@pytest.mark.parametrize("moments, worst_name", [((120.0, -40.0), "r2"), ((40.0, -120.0), "taps")])
+def test_worst_spread_in_both_orders(moments, worst_name):
+    print(f"centroid: spreads {moments} of r2 and taps, worst must be {worst_name}; sets of unequal counts are left out")
+    results = [set_result("r2", 4, moments[0]), set_result("taps", 4, moments[1]), set_result("r1_leg_a", 1, 5000.0)]
+    assert centroid.worst_moment(results).name == worst_name
+
+
+def square(x, y, size):
+    return centroid.db.Polygon(centroid.db.Box(round(x * 1000), round(y * 1000), round((x + size) * 1000), round((y + size) * 1000)))
+
+
+def cover_regions(extra):
+    """Three 2 um emitters at x = 0, 10 and 20, each under a 1 um met2 square, with extra shapes as (layer, x, y, size)"""
+    regions = {layer: centroid.db.Region() for layer in centroid.COVER_LAYERS}
+    for x in (0, 10, 20):
+        regions["met2"].insert(square(x + 0.5, 0.5, 1.0))
+    for layer, x, y, size in extra:
+        regions[layer].insert(square(x, y, size))
+    devices = {"q1": [square(0, 0, 2.0)], "q2": [square(10, 0, 2.0), square(20, 0, 2.0)]}
+    return centroid.emitter_cover(regions, devices, 0.001)
+
+
+def test_equal_emitter_cover():
+    print("centroid: the same met2 square over three emitters")
+    cover = cover_regions([])
+    assert cover["met2"] == pytest.approx([1.0, 1.0, 1.0])
+    assert centroid.worst_cover(cover)[1] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("extra, layer, span", [
+    ([("met3", 10.0, 0.0, 1.5), ("met1", 20.5, 0.5, 0.5)], "met3", 2.25),
+    ([("met3", 10.5, 0.5, 0.5), ("met1", 0.0, 0.0, 1.5)], "met1", 2.25),
+])
+def test_uneven_emitter_cover(extra, layer, span):
+    print(f"centroid: extra metal {extra}, worst must be {layer} at {span} um2")
+    cover = cover_regions(extra)
+    assert centroid.worst_cover(cover) == (layer, pytest.approx(span))
+
+
+def test_emitter_cover_of_the_drawing(tmp_path):
+    print("centroid: the Q2 plate misses Q1 by a 2 um hole less its 1 um stack pad, and Q1's met3 escape crosses one Q2")
+    cover = centroid.measure(build(tmp_path / "symmetric.gds")).cover
+    assert sorted(cover["met2"]) == pytest.approx([3.4 ** 2 - 4.0 + 1.0] + [3.4 ** 2] * 8)
+    assert sorted(cover["met3"]) == pytest.approx([0.0] * 7 + [1.0 + (1.7 - 0.5) * 0.5, 0.5 * 3.4])
+    assert centroid.worst_cover(cover) == ("met2", pytest.approx(3.0))
+
+
+def arms_of(path):
+    return centroid.measure(path).arms
+
+
+def test_wiring_of_the_drawing(tmp_path):
+    print(f"centroid: wiring of the symmetric drawing, Q1's path {QA_PATH_OHMS:.3f} Ohm by hand")
+    arms = arms_of(build(tmp_path / "symmetric.gds"))
+    for arm in arms.values():
+        print(f"centroid: {arm.name} {arm.ideal_ohms:.1f} Ohm ideal, {arm.wiring_ohms:.3f} Ohm wiring")
+    assert arms["r2a"].ideal_ohms == pytest.approx(UNIT_OHMS, rel=1e-6)
+    assert arms["tap_a"].ideal_ohms == pytest.approx(UNIT_OHMS / 4, rel=1e-6)
+    assert arms["leg_b"].ideal_ohms == pytest.approx(UNIT_OHMS * 5 / 4, rel=1e-6)
+    assert arms["divider_lower"].ideal_ohms == pytest.approx(UNIT_OHMS / 2, rel=1e-6)
+    assert arms["r2a"].wiring_ohms == pytest.approx(arms["r2b"].wiring_ohms, rel=1e-6)
+    assert arms["tap_a"].wiring_ohms == pytest.approx(QA_PATH_OHMS, rel=0.02)
+    assert abs(arms["tap_b"].wiring_ohms) < 0.05
+
+
+@pytest.mark.parametrize("narrow", ["na1", "nb-1"])
+def test_wiring_of_a_narrow_track(tmp_path, narrow):
+    other = "nb-1" if narrow == "na1" else "na1"
+    print(f"centroid: link {narrow} 0.25 um wide and {other} 0.5 um wide, both 2 x 20 um down and 15 um across")
+    path = build(tmp_path / "narrow.gds", links={narrow: loop_link(0.25), other: loop_link(0.5)})
+    arms = arms_of(path)
+
+    # The link adds 0.125 Ohm per square over about 55 um, and is one of four in parallel chains
+    link_ohms = 0.125 * (2 * 20.0 + 3 * RES_PITCH) * (1 / 0.25 - 1 / 0.5)
+    difference = arms["r2a"].wiring_ohms - arms["r2b"].wiring_ohms
+    print(f"centroid: r2a less r2b {difference:.3f} Ohm, expected {link_ohms / 4:.3f}")
+    sign = 1 if narrow == "na1" else -1
+    assert difference == pytest.approx(sign * link_ohms / 4, rel=0.1)
+    done, figures = run_script(path)
+    assert "partners r2a and r2b: " in done.stdout
+    pair = [line for line in done.stdout.splitlines() if line.startswith("partners r2a and r2b")][0]
+    assert float(pair.split()[-2]) == pytest.approx(100 * link_ohms / 4 / UNIT_OHMS, rel=0.1)
+
+
+def test_wiring_of_two_vias(tmp_path):
+    print("centroid: link na1 hops through met2 on two single via cuts, 2 x 4.5 Ohm")
+    arms = arms_of(build(tmp_path / "vias.gds", links={"na1": loop_link(0.5, via_hops=True), "nb-1": loop_link(0.5)}))
+    difference = arms["r2a"].wiring_ohms - arms["r2b"].wiring_ohms
+    print(f"centroid: r2a less r2b {difference:.3f} Ohm, expected {9.0 / 4:.3f}")
+    assert difference == pytest.approx(9.0 / 4, rel=0.05)
+
+
+def arm_result(name, wiring):
+    ideal = {"r2a": 2e5, "r2b": 2e5, "tap_a": 2e4, "tap_b": 2e4, "r1": 2e4, "leg_a": 2.2e5, "leg_b": 2.2e5, "divider_upper": 2e4, "divider_lower": 3.5e5}[name]
+    return centroid.ArmResult(name, "start", "end", ideal, ideal * (1 + wiring))
+
+
+@pytest.mark.parametrize("taps, divider, worst", [((3e-4, 1e-4), (2e-4, 1.5e-4), ("tap_a", "tap_b", 0.02)),
+                                                  ((1e-4, 1.5e-4), (3e-4, 1e-4), ("divider_upper", "divider_lower", 0.02))])
+def test_worst_partners_in_both_orders(taps, divider, worst):
+    print(f"centroid: fractions of taps {taps} and divider {divider}, worst must be {worst[:2]}")
+    fractions = {"r2a": 1e-4, "r2b": 1e-4, "r1": 1e-4, "leg_a": 1e-4, "leg_b": 1e-4,
+                 "tap_a": taps[0], "tap_b": taps[1], "divider_upper": divider[0], "divider_lower": divider[1]}
+    measurement = centroid.Measurement([], {}, {}, {name: arm_result(name, value) for name, value in fractions.items()})
+    first, second, percent = centroid.worst_mismatch(measurement)
+    assert (first, second) == worst[:2]
+    assert percent == pytest.approx(worst[2])
+
+
+def test_head_without_contact_fails(tmp_path):
+    print("centroid: a divider unit whose top head has no licon must fail, not pass for a dummy")
+    drawing = drawn()
+    x, y = RES_X + 11 * RES_PITCH, RES_Y + RES_LENGTH + HEAD / 2
+    drawing.top.remove(*[polygon for polygon in drawing.top.polygons
+                         if (polygon.layer, polygon.datatype) == LAYER["licon"] and abs(polygon.bounding_box()[0][0] + 0.095 - x) < 1e-6
+                         and abs(polygon.bounding_box()[0][1] + 0.5 - y) < 1e-6])
+    path = drawing.save(tmp_path / "nocontact.gds")
+    with pytest.raises(centroid.CentroidError, match="has an open head"):
+        centroid.measure(path)
+    done, figures = run_script(path)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert not figures
+
+
+def test_coupling_from_the_netlist(tmp_path):
+    print("centroid: capacitors summed by net pair, in either order")
+    netlist = tmp_path / "caps.spice"
+    netlist.write_text(".subckt fw_core vtop vtrim d1 d2 tail vss\nC0 tail d1 1.5e-14\nC1 d1 tail 5e-15\nC2 d2 tail 2e-14\n.ends fw_core\n"
+                       ".subckt other a b\nC9 tail d1 1e-12\n.ends other\n")
+    found = centroid.coupling(netlist, "fw_core")
+    assert found[frozenset({"tail", "d1"})] == pytest.approx(20.0)
+    assert found[frozenset({"tail", "d2"})] == pytest.approx(20.0)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    print("centroid: a capacitor with no readable value must fail")
+    gds = build(tmp_path / "core.gds")
+    netlist = write_netlist(tmp_path / "core.spice")
+    netlist.write_text(netlist.read_text().replace(".ends fw_core", "C0 tail d1 lots\n.ends fw_core"))
+    done, figures = run_script(gds, "--netlist", str(netlist))
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "unreadable capacitor line" in done.stderr
     assert not figures

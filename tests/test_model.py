@@ -94,32 +94,66 @@ def test_model_stimulus_matches_the_wakeup_bench():
     print("model: the model's wake-up deck drives and loads exactly as the wakeup bench does")
     def stimulus(name):
         lines = (ROOT / "benches" / name).read_text().splitlines()
-        return [line for line in lines if line.split()[:1] and line.split()[0] in ("vsup", "rsup", "ven", "ren", "cload", "rload", ".tran")]
+        return [line for line in lines if line.split()[:1] and line.split()[0] in ("vsup", "rsup", "ven", "ren", "cload", "rload", ".tran")
+                or line.strip() == ".include trim_pins.inc"]
     assert stimulus("model_wakeup.sp") == stimulus("wakeup.sp")
-    assert len(stimulus("wakeup.sp")) == 7
+    assert len(stimulus("wakeup.sp")) == 8
 
 
 def test_parameters_refuse_a_dead_start():
     print("model: a bias that never settles gives no model")
     bias = {"bias_start_us": model.blocks.FAILED_US}
-    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2}
+    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2, "vtrim_v": 1.166}
     with pytest.raises(RecordError):
         model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
 
 
-def test_model_settles_as_its_equations(tmp_path):
-    print("model: with a near-90 degree margin the core settles as one time constant of 1/(2 pi ugf)")
+def run_model(folder, code=32):
+    """The model's wake-up deck with a test card, the trim pins driven to code; returns the settling figures."""
     assert OSDI.exists(), "the compiled model is missing: run make model"
     card = model.model_card({"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": 0.5, "pull_slew": 2e6,
-                             "vtop_final": 1.25, "vbg_final": 1.2, "core_ugf": 1e6, "core_pm": 89.99,
+                             "vtop_final": 1.25, "vtrim_final": 1.15, "core_ugf": 1e6, "core_pm": 89.99,
                              "buffer_ugf": 100e6, "buffer_pm": 89.99, "idd_on": 50e-6, "idd_sleep": 2e-9})
-    (tmp_path / "model_parameters.spice").write_text(f".param vdd={VDD}\n" + card)
+    (folder / "model_parameters.spice").write_text(f".param vdd={VDD}\n" + card)
+    pins = (ROOT / "benches/trim_pins.inc").read_text()
+    assert ".param code=32" in pins
+    (folder / "trim_pins.inc").write_text(pins.replace(".param code=32", f".param code={code}"))
     lines = model.body(ROOT / "benches/model_wakeup.sp")
+    lines = [f'.include "{folder / "trim_pins.inc"}"' if line.endswith('trim_pins.inc"') else line for line in lines]
     lines = [line.replace(".control", f".control\npre_osdi {OSDI}") for line in lines]
-    (tmp_path / "run.sp").write_text("felrefwake model test\n" + "\n".join(lines) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    (folder / "run.sp").write_text("felrefwake model test\n" + "\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and not model.failures(done.stdout + done.stderr)
-    result = dict(settling.figures(settling.read_record(tmp_path / "wakeup.dat")))
+    return dict(settling.figures(settling.read_record(folder / "wakeup.dat")))
+
+
+def test_deck_includes_beside_it_are_made_absolute():
+    print("model: the trim pins' include of a bench reaches its file from any run folder")
+    lines = model.body(ROOT / "benches/model_wakeup.sp")
+    assert f'.include "{(ROOT / "benches/trim_pins.inc").resolve()}"' in lines
+    assert ".include model_parameters.spice" in lines
+
+
+def test_parameters_refuse_a_tap_off_the_midpoint():
+    print("model: code 32 away from the string's midpoint gives no model")
+    bias = {"bias_start_us": 0.4}
+    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vtrim_v": 1.166}
+    values = model.parameters(bias, dict(core, vbg_v=1.2005), (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+    assert values["vtrim_final"] == pytest.approx(1.166)
+    with pytest.raises(RecordError):
+        model.parameters(bias, dict(core, vbg_v=1.1670), (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+
+
+@pytest.mark.parametrize("code", [0, 63])
+def test_model_trim_scales_the_tap(tmp_path, code):
+    print(f"model: code {code} places vref on its tap of the string from vtrim to vtop")
+    result = run_model(tmp_path, code)
+    assert result["vref_v"] == pytest.approx(1.15 + code / 64 * 0.1, abs=1e-4)
+
+
+def test_model_settles_as_its_equations(tmp_path):
+    print("model: with a near-90 degree margin the core settles as one time constant of 1/(2 pi ugf)")
+    result = run_model(tmp_path)
     expected = 2.0 + math.log(0.75 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
     assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
     assert result["idd_on_ua"] == pytest.approx(50.0, rel=0.01)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "design"))
 sys.path.insert(0, str(ROOT / "spice"))
 import gen_fw_core  # noqa: E402
+import gen_fw_trim  # noqa: E402
 import sizing  # noqa: E402
 
 
@@ -34,3 +35,39 @@ def test_changed_width_is_caught(tmp_path, monkeypatch):
 def test_core_netlist_is_generated():
     print("sizing: fw_core.spice equals what gen_fw_core.py types out")
     assert (ROOT / "spice/fw_core.spice").read_text() == gen_fw_core.netlist()
+
+
+def test_trim_netlist_is_generated():
+    print("sizing: fw_trim.spice equals what gen_fw_trim.py types out")
+    assert (ROOT / "spice/fw_trim.spice").read_text() == gen_fw_trim.netlist()
+
+
+def selected_tap(text, code):
+    """Follow the conducting switches from vsel down to a tap for a code."""
+    switches = [line.split()[1:4] for line in text.split("\n") if line.startswith("xswitch")]
+    node = "vsel"
+    while node.startswith(("vsel", "node")):
+        conducting = []
+        for parent, gate, child in switches:
+            bit = int(gate[3])
+            high = code >> bit & 1
+            if parent == node and (gate.endswith("_n") == bool(high)):
+                conducting.append(child)
+        assert len(conducting) == 1, f"code {code}: {len(conducting)} switches conduct below {node}"
+        node = conducting[0]
+    return 0 if node == "vtrim" else int(node.removeprefix("tap"))
+
+
+def test_every_code_selects_its_tap():
+    print("sizing: each trim code reaches tap k through exactly one switch a level")
+    text = gen_fw_trim.netlist()
+    assert [selected_tap(text, code) for code in range(64)] == list(range(64))
+
+
+def test_reversed_levels_are_caught(monkeypatch):
+    print("sizing: a selector driven in reverse bit order must miss its taps")
+    monkeypatch.setattr(gen_fw_trim, "level_bit", lambda level: 5 - level)
+    text = gen_fw_trim.netlist()
+    assert selected_tap(text, 1) == 32
+    assert selected_tap(text, 63) == 63
+

@@ -8,15 +8,17 @@ longer has to run between measurements.
 
 A constant-gm beta multiplier biases a Kuijk bandgap core. The core's error
 amplifier (an LVT input pair on sense taps of the two legs, a folded-cascode first
-stage and a PMOS second stage) drives the top of the core directly, and a
-two-stage Miller buffer copies a divided core voltage to the pin. Power-down clamps
-every high-impedance node, so each wake-up starts from the same state.
+stage and a PMOS second stage) drives the top of the core directly. A string of 64
+unit resistors across the top of the core's divider, with a six-level tap selector,
+sets the trimmed output, and a two-stage Miller buffer copies the selected tap to
+the pin. Power-down clamps every high-impedance node, so each wake-up starts from
+the same state.
 
 ```
- en ──> fw_bias ──ib_amp──> fw_erramp ──vtop──> fw_core ──vbg──> fw_buffer ──> vref
-        beta multiplier,    tail, folded        PNPs 1:8,        two-stage     5 pF
-        start-up, enb       stage 1, stage 2    unit resistors,  Miller,       20 kOhm
-                  │              ^   ^          LVT input pair   unity gain
+ en ──> fw_bias ──ib_amp──> fw_erramp ──vtop──> fw_core ──vtop, vtrim──> fw_trim ──vsel──> fw_buffer ──> vref
+        beta multiplier,    tail, folded        PNPs 1:8,                64-unit string,   two-stage     5 pF
+        start-up, enb       stage 1, stage 2    unit resistors,          6-level tree      Miller,       20 kOhm
+                  │              ^   ^          LVT input pair              ^ trim[5:0]    unity gain
                   │ib_su         │   └── d1 d2 tail ──┘
                   └──> fw_startup (pulls g2 down until vtop rises)
 ```
@@ -26,6 +28,7 @@ every high-impedance node, so each wake-up starts from the same state.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and PNP collectors |
 | en | input | 1 runs the reference, 0 powers it down (CMOS level from vdd) |
+| trim5 to trim0 | input | binary trim code, static CMOS levels from vdd, trim5 the most significant bit; 32 is the untrimmed midpoint and one step is about 1.07 mV |
 | vref | output | 1.200 V into 5 pF in parallel with 20 kOhm, pulled to vss while en is 0 |
 
 ## Results
@@ -34,54 +37,68 @@ The figures below come from `make record`, which runs the same `signoff run` as
 `make check` on this tree and writes `doc/runs/signoff.txt` and
 `doc/runs/signoff_fw_core.txt`. The two model rows compare the behavioural model
 (`model/felrefwake.va`, parameters from block benches at the same corner) with the
-transistors; every other row is the transistors'. The macro is simulated with its drawn core extracted
-by Magic (capacitance only) and the other four cells as schematics with estimated
-wire loads, which signoff reports as "schematic" because not every block is drawn.
-Corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
--40 C) and fast (ff, resistors and capacitors low, 1.98 V, 125 C). The power-down
-row is held at 125 C at every corner.
+transistors; every other row is the transistors'. The macro is simulated with its
+drawn core extracted by Magic (capacitance only) and the other five cells as
+schematics with estimated wire loads, which signoff reports as "schematic" because
+not every block is drawn. Corners are tt (1.8 V, 27 C), slow (ss, resistors and
+capacitors high, 1.62 V, -40 C) and fast (ff, resistors and capacitors low, 1.98 V,
+125 C). The power-down rows are held at 125 C at every corner. Every row but the
+trimmed one runs at trim code 32.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Output vref | 1.164 to 1.236 V | 1.2001 | 1.1963 | 1.1957 | met |
-| Output vref at typical | 1.188 to 1.212 V | 1.2001 | | | met |
-| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 3.96 | 5.05 | 2.97 | met |
-| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2075 | 1.1963 | 1.2101 | met |
+| Output vref | 1.164 to 1.236 V | 1.2011 | 1.1973 | 1.1967 | met |
+| Output vref at typical | 1.188 to 1.212 V | 1.2011 | | | met |
+| Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19953 to 1.20052 | | | met |
+| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 4.08 | 5.05 | 3.03 | met |
+| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2089 | 1.1973 | 1.2096 | met |
 | Box drift, -40 to 125 C | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
-| Output mismatch sigma, 30 samples at 27 C | at most 8 mV | 4.75 | | | met |
-| Supply rejection at 100 Hz | at least 50 dB | 64.0 | 59.6 | 74.8 | met |
-| Power-down current at 125 C | at most 200 nA | 4.20 | 3.94 | 4.73 | met |
+| Box drift at trim codes 0 and 63 (own row) | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
+| Output mismatch sigma before trim, 30 samples at 27 C | at most 8 mV | 5.51 | | | met |
+| Trim range below 1.2 V at code 0, and above at code 63 (own rows) | at least 20 mV | 33.2, 34.3 | 36.8, 30.5 | 37.4, 29.8 | met |
+| Supply rejection at 100 Hz | at least 50 dB | 63.6 | 59.4 | 74.0 | met |
+| Power-down current at 125 C | at most 200 nA | 5.39 | 5.05 | 6.03 | met |
+| Power-down current at 125 C, trim codes 0 and 63 (own row) | at most 200 nA | 5.39 | 5.05 | 6.03 | met |
 | Enabled current less the load's 60 uA | at most 80 uA | 61.6 | | | met |
-| Core loop phase margin | at least 45 deg | 64.2 | 68.9 | 57.9 | met |
-| Buffer phase margin | at least 45 deg | 68.9 | 73.2 | 62.4 | met |
+| Core loop phase margin | at least 45 deg | 63.3 | 68.1 | 56.9 | met |
+| Buffer phase margin | at least 45 deg | 66.4 | 69.6 | 61.0 | met |
 | Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.71 | 1.47 | met |
-| Core output after both supply ramps | 1.164 to 1.236 V | 1.2001 | 1.1964 | 1.1956 | met |
+| Core output (the selected tap) after both supply ramps | 1.164 to 1.236 V | 1.2011 | 1.1974 | 1.1966 | met |
 | Wake-up after 1 ms of sleep less that from power-down, at -40 and 125 C (own row) | -0.1 to 0.1 us | below 1 ns | below 1 ns | below 1 ns | met |
-| Model wake-up against transistors (model 3.82 / 4.68 / 3.32 us) | at most 20 % | 3.6 | 7.2 | 11.9 | met |
-| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.93 | 0.79 | 1.18 | met |
-| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.9 | 11.7 | 16.4 | missed |
+| Model wake-up against transistors (model 3.86 / 4.98 / 3.40 us) | at most 20 % | 5.3 | 1.5 | 12.2 | met |
+| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.94 | 0.81 | 1.19 | met |
+| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.6 | 11.4 | 16.0 | missed |
 | Box drift at typical (stretch) | at most 35 ppm/C | 24.4 | | | met |
 
 The drawn core (`signoff/fw_core.toml`, kind analog) passes every check: zero DRC
-errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen
-(132 devices, 6 ports), 730 fF of extracted wiring on 20,055 um2 (177.3 by
-113.1 um), and both of its rows.
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen,
+732 fF of extracted wiring on 22,913 um2 (173.7 by 131.9 um), and its three rows.
 
 | fw_core row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | vtop at which the sense nodes balance | 1.20 to 1.28 V | 1.2353 | 1.2317 | 1.2312 | met |
-| Worst centroid offset of a matched set (own row) | at most 1 um | 0.12 | | | met |
+| Worst centroid offset of a matched set (own row) | at most 1 um | 0.000 | | | met |
+| Worst difference of drawn wiring resistance between partner arms (own row) | at most 0.01 % of the arm | 0.0067 | | | met |
+
+The production trim (`benches/trim.sp`) wakes each mismatch sample at code 32,
+measures the step from codes 0 and 63 (1.064 to 1.081 mV), computes the code, wakes
+again at it and at its neighbour toward 1.2 V, and keeps the closer. Over the 30
+samples of `make record` it chose codes 21 to 38 and left every sample within
+0.52 mV of 1.2 V.
 
 The model's average supply current against conversion rate (1 to 50 kHz, `en`
-high for the wake-up plus 5 us) is 0.93 uA at 1 kHz and 46.6 uA at 50 kHz at tt,
-and the macro itself draws 45.0 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
-The output noise from 10 Hz to 1 MHz is 0.60 to 0.89 mV rms, 50 to 74 % of the
-0.1 % settling band (`make noise`, `doc/runs/noise.txt`).
+high for the wake-up plus 5 us) is 0.94 uA at 1 kHz and 46.8 uA at 50 kHz at tt,
+and the macro itself draws 44.1 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
+The output noise from 10 Hz to 1 MHz is 0.58 to 0.87 mV rms, 49 to 72 % of the
+0.1 % settling band. The error amplifier less its pair gives 43 to 47 % of it, the
+input pair 22 to 25 % and the core's resistors 21 to 22 % (`make noise`,
+`doc/runs/noise.txt`).
 
 A 300-sample run of the mismatch bench with the extracted core (`make mismatch300`,
-recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.35 mV. The corner
-crossings (`make crossings`, `doc/runs/crossings.txt`) kept every binding row met.
-The enabled current, which binds at tt alone, is 86 uA at ff, 1.62 V and 125 C there.
+recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.19 mV before trim. Against
+the first drawing at tt (`make drawings`, `doc/runs/drawings.txt`), the redrawn core
+with the trim selector wakes in 4.08 us against 3.96 us, drifts 24.42 against
+24.43 ppm/C, and shows a 30-sample sigma of 5.51 against 4.75 mV. CROSSINGS
 The datasheet is in `doc/datasheet.rst`, the design review in
 `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
@@ -95,14 +112,15 @@ from the fault runs of `make record`, whose worst value and range
 
 | Fault | Slip | Row | Healthy | With the slip |
 |---|---|---|---|---|
-| pnp_group_of_seven | 7 Q2 units where 8 are meant | vref_typ | 1.2001 V | 1.1652 V at tt |
-| bias_release_tied_off | the gate of the bias start-up's release sense tied to vss | bias_start_fast | 1.00 / 0.71 / 1.47 uA | 0 uA at every corner |
-| pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 64.0 / 59.6 / 74.8 dB | 0 dB at tt |
-| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 4.20 / 3.94 / 4.73 nA | 4793 / 2486 / 8280 nA |
-| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.93 / 0.79 / 1.18 uA | 5.61 / 2.78 / 9.38 uA |
+| pnp_group_of_seven | 7 Q2 units where 8 are meant | vref_typ | 1.2011 V | 1.1662 V at tt |
+| bias_release_tied_off | the gate of the bias start-up's release sense tied to vss | bias_start_fast | 1.00 / 0.71 / 1.47 uA | no value at tt and slow (vsel never enters its window), 0 uA at fast |
+| pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 63.6 / 59.4 / 74.0 dB | 0 dB at every corner |
+| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 5.39 / 5.05 / 6.03 nA | 4794 / 2487 / 8281 nA |
+| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.94 / 0.81 / 1.19 uA | 5.61 / 2.77 / 9.39 uA |
+| trim_levels_reversed | the trim selector's levels driven in reverse bit order | trimmed_vref | 1.19953 to 1.20052 V | 27 of 30 samples outside, 1.1845 to 1.2149 V |
 
 The drawn core has its own layout fault, q1_swapped_with_q2 (Q1 one pitch off the
-array centre), which moves the worst centroid offset from 0.12 to 7.2 um
+array centre), which moves the worst centroid offset from 0 to 7.2 um
 (`doc/runs/signoff_fw_core.txt`).
 
 ## Build and check
@@ -114,7 +132,7 @@ do all the set-up (the Python packages, the gm/ID tables, the sizing check, the
 drawn core and the compiled model):
 
 ```
-python3 -m pip install pytest matplotlib gdstk klayout
+python3 -m pip install pytest matplotlib numpy gdstk "klayout>=0.30.2"
 make all
 ```
 
@@ -129,8 +147,9 @@ make check    # the tests, then signoff run on every configuration in signoff/
 CI does. `make check` ends with the verdict of `signoff run` for
 `signoff/felrefwake.toml` and `signoff/fw_core.toml`. `SIGNOFF OPEN` means that
 every failing item is on the pending list, `signoff/pending`, which CI prints.
-Today only trim, which the specification leaves to later work, and the missed
-stretch goal stand there.
+Today the missed stretch goal stands there, with the review findings on the wake-up
+at slow, supply steps and the enable input that the next step of the design takes
+up (design review R5-1, R5-11 and R5-13 to R5-20).
 
 Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
 `make model` compiles the model, `make layout_plot` draws the core's picture in
@@ -138,19 +157,20 @@ Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
 the datasheet's wake-up, drift and rejection curves, `make duty`, `make noise` and
 `make en_levels` the characterisation of `design/characterise.toml`,
 `make model_bias_halved` the model check with the bias current halved,
-`make mismatch300` the 300-sample mismatch record, and `make crossings` the corner
-crossings of `design/crossings.toml`. All of these run outside CI, and every file in
+`make mismatch300` the 300-sample mismatch record, `make crossings` the corner
+crossings of `design/crossings.toml`, and `make drawings` the comparison of the
+redrawn core with the first drawing. All of these run outside CI, and every file in
 `doc/runs/` and `doc/plots/` is written by one of them.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| spice/ | the top level `felrefwake.spice` and one file per leaf cell (`fw_core.spice` is typed out by `gen_fw_core.py`) |
+| spice/ | the top level `felrefwake.spice` and one file per leaf cell (`fw_core.spice` and `fw_trim.spice` are typed out by `gen_fw_core.py` and `gen_fw_trim.py`) |
 | design/ | gm/ID table generation, the sizing script, the crossing corners and the characterisation configuration |
-| benches/ | the ngspice testbenches, the block and settling measurements, the model bench and the plot scripts |
+| benches/ | the ngspice testbenches, the trim pins' drivers, the block, settling and noise-share measurements, the model bench and the plot scripts |
 | model/ | the Verilog-A behavioural model |
 | signoff/ | the locked limits, both configurations and the pending list |
-| layout/ | the gdstk script of the drawn core, its plot and the centroid measurement |
+| layout/ | the gdstk script of the drawn core with its drawing primitives, its plot, and the centroid and wiring measurement |
 | tests/ | tests of the measurements and the sizing, test cases and planted faults |
 | doc/ | datasheet, design review, design failures, run records and plots |
