@@ -117,14 +117,14 @@ bench. The power-down current is taken at 125 C at every corner.
      - 1.1967
    * - Wake-up to 0.1 %, worst of 20 us and 2 us of sleep (us)
      - at most 10
-     - 4.08
-     - 5.05
-     - 3.03
+     - 4.21
+     - 5.20
+     - 3.12
    * - Peak of vref during wake-up (V)
      - at most 1.236
-     - 1.2089
-     - 1.1973
-     - 1.2096
+     - 1.2069
+     - 1.1980
+     - 1.2075
    * - Box drift, -40 to 125 C (ppm/C)
      - at most 60
      - 24.4
@@ -137,13 +137,13 @@ bench. The power-down current is taken at 125 C at every corner.
      - 74.0
    * - Supply rejection at 100 kHz (dB)
      - stretch goal 35
-     - 13.6
-     - 11.4
-     - 16.0
+     - 13.7
+     - 11.5
+     - 16.1
    * - Power-down current at 125 C (nA)
      - at most 200
      - 5.39
-     - 5.05
+     - 5.04
      - 6.03
    * - Enabled current less the 60 uA load current (uA)
      - at most 80 at tt
@@ -152,24 +152,24 @@ bench. The power-down current is taken at 125 C at every corner.
      - 93.3
    * - Error amplifier loop phase margin (deg)
      - at least 45
-     - 63.3
-     - 68.1
-     - 56.9
+     - 63.2
+     - 68.0
+     - 56.8
    * - Buffer phase margin (deg)
      - at least 45
-     - 66.4
-     - 69.6
-     - 61.0
+     - 73.0
+     - 76.6
+     - 67.3
    * - Model wake-up (us), source: model
-     - 
+     -
      - 3.86
-     - 4.98
-     - 3.40
+     - 5.05
+     - 3.41
    * - Model wake-up against the transistors (%), source: model and extracted core
      - at most 20
-     - 5.3
-     - 1.5
-     - 12.2
+     - 8.2
+     - 2.7
+     - 9.3
 
 The enabled current at slow and fast comes from the macro's wake-up that the
 model bench simulates at each corner (printed as idd_on_ua in
@@ -187,10 +187,10 @@ Output mismatch, before trim, at tt and 27 C (source: extracted core):
      - Sigma (mV)
    * - ``make record``
      - 30
-     - 5.51
+     - 5.52
    * - ``make mismatch300``, recorded in ``doc/runs/mismatch_300.txt``
      - 300
-     - 5.19
+     - 5.29
 
 The trim (below) removes this error at test.
 
@@ -231,22 +231,22 @@ steps on each mismatch sample with the step measured on the sample:
      - fast
    * - Trimmed vref at 27 C, every one of 30 mismatch samples (V)
      - 1.1988 to 1.2012
-     - 1.19953 to 1.20052
+     - 1.19947 to 1.20044
      -
      -
    * - Largest trimmed error over the 30 samples (mV)
      -
-     - 0.52
+     - 0.53
      -
      -
    * - Untrimmed vref over the same samples (V)
      -
-     - 1.1937 to 1.2121
+     - 1.1904 to 1.2122
      -
      -
    * - Codes chosen over the same samples
      -
-     - 21 to 38
+     - 21 to 41
      -
      -
    * - Step measured from codes 0 and 63 (mV)
@@ -272,7 +272,7 @@ steps on each mismatch sample with the step measured on the sample:
    * - Power-down current at codes 0 and 63, 125 C (nA)
      - at most 200
      - 5.39
-     - 5.05
+     - 5.04
      - 6.03
 
 The trimmed error stays within about half a step, well inside the 0.1 % window. The range, about 33 mV each way at tt, is six times the
@@ -315,21 +315,22 @@ record``):
      - 3.33
      - 1.76
    * - vtop at that moment (V)
-     - 0.80
+     - 0.79
      - 0.76
      - 0.94
    * - vref within 0.1 % (us)
-     - 4.08
-     - 5.05
-     - 3.03
+     - 4.21
+     - 5.20
+     - 3.12
 
 The error amplifier's output stage is held off until its first stage is alive,
 the core start-up then pulls it on until vtop passes about 0.8 V, and the core
 loop settles while the buffer follows. The buffer's NMOS input pair follows the
 selected tap only once it passes about 0.8 V, so vref stays near vss for the first
 2 to 3.5 us. The tap's source resistance (about 175 kOhm at code 32) and the tree
-drive the buffer's input, which costs 0.12 us of wake-up at tt against the design
-without trim (see Drawn core).
+drive the buffer's input, and about 0.35 pF on vsel holds the kick of the buffer's
+input pair as it comes alive. Together they cost 0.25 us of wake-up at tt against
+the design without trim (see Drawn core).
 A wake-up after 1 ms of sleep differs from one out of a long power-down by under
 1 ns and under 0.1 uV (``make record``, rows long_sleep_shift and long_sleep_vref,
 at -40 C and 125 C).
@@ -337,7 +338,8 @@ at -40 C and 125 C).
 .. image:: plots/wakeup.png
 
 Source: extracted core, ``make plots``. vref stays below 1.236 V at every corner
-and crossing while it settles (CROSSPEAK). Before it
+and crossing while it settles (1.2225 V at worst, ss with low passives, in
+``doc/runs/crossings.txt``). Before it
 rises it can dip to about -40 mV for a few hundred nanoseconds at slow, when the
 output stage turns on.
 
@@ -364,40 +366,40 @@ Source: model, ``make duty`` (``doc/runs/duty.txt``), with the macro at 50 kHz
      - fast
    * - en high for (us)
      - 8.86
-     - 9.98
-     - 8.40
+     - 10.05
+     - 8.41
    * - 1 kHz
      - 0.94
-     - 0.81
+     - 0.82
      - 1.19
    * - 2 kHz
      - 1.87
-     - 1.63
+     - 1.65
      - 2.37
    * - 5 kHz
      - 4.68
-     - 4.07
-     - 5.92
+     - 4.11
+     - 5.93
    * - 10 kHz
-     - 9.35
-     - 8.14
+     - 9.36
+     - 8.22
      - 11.8
    * - 20 kHz
      - 18.7
-     - 16.3
+     - 16.4
      - 23.7
    * - 50 kHz
      - 46.8
-     - 40.7
-     - 59.1
+     - 41.1
+     - 59.2
    * - 50 kHz, extracted core
-     - 44.1
-     - 37.9
-     - 56.7
+     - 43.6
+     - 37.4
+     - 56.4
    * - model against extracted core at 50 kHz
-     - +6.1 %
      - +7.4 %
-     - +4.3 %
+     - +9.8 %
+     - +5.0 %
 
 The current scales with the rate, because the power-down current (0.5 to 6.0 nA at
 the corner's own temperature) is under 0.5 % of the average even at 1 kHz. A
@@ -428,17 +430,17 @@ at the running operating point with the 5 pF and 20 kOhm load.
      - 1,508
      - 1,523
    * - Density at 100 kHz (nV/sqrt(Hz))
-     - 724
-     - 674
-     - 790
+     - 722
+     - 671
+     - 788
    * - Integrated, 10 Hz to 1 MHz (uV rms)
-     - 707
-     - 584
-     - 869
+     - 657
+     - 539
+     - 816
    * - Share of the 0.1 % settling band (1.2 mV)
-     - 59 %
-     - 49 %
-     - 72 %
+     - 55 %
+     - 45 %
+     - 68 %
 
 The noise bench also gives each block's share of the integrated noise power
 (``benches/noise_share.py`` sums ngspice's contribution of every device, and
@@ -452,31 +454,31 @@ checks that they add up to the total):
      - slow
      - fast
    * - Error amplifier, less its input pair
-     - 44.6 %
-     - 46.8 %
-     - 42.6 %
+     - 43.8 %
+     - 45.7 %
+     - 42.0 %
    * - Input pair (in the core)
-     - 23.9 %
-     - 22.2 %
-     - 25.2 %
+     - 23.7 %
+     - 21.9 %
+     - 25.1 %
    * - Core resistors
-     - 21.5 %
-     - 20.6 %
      - 22.0 %
+     - 21.1 %
+     - 22.4 %
    * - Core PNPs
-     - 5.8 %
-     - 7.1 %
-     - 4.7 %
+     - 6.3 %
+     - 7.8 %
+     - 5.0 %
    * - Bias generator
-     - 2.3 %
-     - 1.2 %
-     - 4.0 %
-   * - Output buffer
-     - 1.2 %
-     - 1.4 %
+     - 2.2 %
      - 1.1 %
+     - 3.8 %
+   * - Output buffer
+     - 1.4 %
+     - 1.6 %
+     - 1.3 %
    * - Trim string and selector
-     - 0.7 %
+     - 0.6 %
      - 0.8 %
      - 0.5 %
    * - Core start-up, and the bench's own resistors
@@ -484,8 +486,8 @@ checks that they add up to the total):
      - under 0.001 %
      - under 0.001 %
 
-The largest single devices are the four units of the error amplifier's NMOS
-mirror (xmn5a to xmn5d, 3.7 % each at tt). The noise bandwidth is the core loop's,
+The largest single devices at tt are Q1 (3.9 %) and the four units of the error
+amplifier's NMOS mirror (xmn5a to xmn5d, 3.6 % each). The noise bandwidth is the core loop's,
 which the wake-up needs, so no filter is placed after the core.
 
 Note that the noise is large against the settling band. Flicker noise
@@ -603,8 +605,8 @@ noise, the supply rejection, drift, the buffer's input range or its slew, so use
 it for timing and current, and the transistors for accuracy.
 
 With the bias current halved in a copy (``make model_bias_halved``,
-``doc/runs/model_bias_halved.txt``), the transistors slow from 3.96 to 6.08 us at
-tt and the model from 3.82 to 5.80 us, so the model follows a change in the
+``doc/runs/model_bias_halved.txt``), the transistors slow from 4.21 to 6.19 us at
+tt and the model from 3.86 to 5.72 us, so the model follows a change in the
 circuit rather than a fitted number.
 
 Drawn core
@@ -726,22 +728,22 @@ also run on this tree with fw_core as its schematic:
      - Schematic core, code 32
    * - Wake-up (us)
      - 3.96
-     - 4.08
-     - 4.02
+     - 4.21
+     - 4.16
    * - Box drift (ppm/C)
      - 24.43
      - 24.42
      - 24.42
    * - Mismatch sigma, 30 samples (mV)
      - 4.75
-     - 5.51
-     - 5.99
+     - 5.52
+     - 5.95
 
-The wake-up is 0.12 us longer than on the first drawing, because the tap's source
-resistance and the tree now drive the buffer's input. The drawing's own wiring
-capacitance adds 0.06 us to the schematic core's. A 30-sample sigma scatters by about
+The wake-up is 0.25 us longer than on the first drawing, because the tap's source
+resistance, the tree and the capacitor on vsel now sit between the core and the
+buffer. The drawing's own wiring capacitance adds 0.05 us to the schematic core's. A 30-sample sigma scatters by about
 13 % (one standard error), so the mismatch column differs within that scatter. The
-300-sample runs give 5.19 mV here and gave 5.35 mV on the first drawing.
+300-sample runs give 5.29 mV here and gave 5.35 mV on the first drawing.
 
 Corner crossings
 ----------------
@@ -749,9 +751,12 @@ Corner crossings
 Each bench was also run once outside CI on the extracted core at ff with low
 passives, 1.62 V and 125 C, at ss with high passives, 1.62 V and 125 C, and with
 passives against transistors (ss with low passives at -40 C, ff with high passives
-at 125 C). Every binding row stayed met. The enabled current, specified at tt
-alone, is 86 uA at ff, 1.62 V, 125 C. The record is ``doc/runs/crossings.txt``
-(``make crossings``).
+at 125 C). The trim bench ran there too, without mismatch. Every binding row and
+every own row stayed met, and the trim range kept at least 29.6 mV each way. The
+enabled current, specified at tt alone, is 86 uA at ff, 1.62 V, 125 C. The first
+run of these crossings with the trim found vref peaking at 1.268 V at ss with low
+passives, which the capacitor on vsel now holds to 1.2225 V. The record is
+``doc/runs/crossings.txt`` (``make crossings``).
 
 Not yet characterised
 ---------------------

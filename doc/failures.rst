@@ -176,6 +176,16 @@ Switches too weak at slow
   (peak 1.1973 V, 5.28 us on the schematic). Wider switches do not shorten the
   wake-up: at tt W 0.42, 1 and 2 gave 3.99, 4.01 and 4.07 us.
 
+vref peak at ss with low passives
+  The corner crossings found vref peaking at 1.268 V during wake-up at ss with
+  low passives, 1.62 V and -40 C, against 1.218 V before the trim. The selected
+  tap has a source resistance of about 175 kOhm, where the old divider tap had
+  about 10 kOhm, so when the buffer comes alive its input pair kicks vsel up by
+  about 40 mV and the buffer follows. A MIM capacitor on vsel absorbs the kick.
+  0.25 pF left the peak at 1.238 V, 0.35 pF gave 1.223 V for 0.13 us of wake-up
+  at tt and 0.15 us at slow, and 0.5 pF gave 1.202 V for 0.58 us at slow. The
+  design takes 0.35 pF.
+
 Trim bench guard too tight under mismatch
   The trim bench first reused the 1 mV sense-node guard and the 1.164 to
   1.236 V window of the other benches, and marked a good sample that read

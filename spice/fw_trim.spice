@@ -231,6 +231,9 @@ xswitch4_3 node5_1 bit4_n node4_3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=
 xswitch5_0 vsel bit5 node5_0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 9 kOhm at slow, W 1 so that vsel follows vtop up at slow and vref does not jump
 xswitch5_1 vsel bit5_n node5_1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 9 kOhm at slow, W 1 so that vsel follows vtop up at slow and vref does not jump
 
+* kick capacitor on vsel
+xcsel vsel vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 ; about 0.35 pF, with the tap a 60 ns lag
+
 * power-down clamps on every tree node
 xclamp1_0 node1_0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4 keeps the off leakage near 15 pA at ff, 125 C
 xclamp1_1 node1_1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; L 4 keeps the off leakage near 15 pA at ff, 125 C

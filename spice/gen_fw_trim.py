@@ -7,6 +7,7 @@ SWITCH = "sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CLAMP = "sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
+KICK_CAP = "sky130_fd_pr__cap_mim_m3_1 w=13 l=13"
 BITS = 6
 TAPS = 2 ** BITS
 
@@ -56,6 +57,14 @@ def netlist():
             lines.append(f"xswitch{level}_{index} {node(level + 1, index // 2)} {gate} {node(level, index)} vdd {SWITCH} ; "
                          "9 kOhm at slow, W 1 so that vsel follows vtop up at slow and vref does not jump")
         lines.append("")
+
+    # Hold vsel against the buffer's input kick
+    # The tap's 175 kOhm lets the buffer's input pair kick vsel up by about 40 mV as the buffer
+    # comes alive, and vref peaked at 1.268 V at ss with low passives, -40 C. About 0.35 pF to vss
+    # takes the peak to 1.223 V for 0.13 us of wake-up at tt.
+    lines.append("* kick capacitor on vsel")
+    lines.append(f"xcsel vsel vss {KICK_CAP} ; about 0.35 pF, with the tap a 60 ns lag")
+    lines.append("")
 
     # Write the power-down clamps
     lines.append("* power-down clamps on every tree node")

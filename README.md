@@ -49,25 +49,25 @@ trimmed one runs at trim code 32.
 |---|---|---|---|---|---|
 | Output vref | 1.164 to 1.236 V | 1.2011 | 1.1973 | 1.1967 | met |
 | Output vref at typical | 1.188 to 1.212 V | 1.2011 | | | met |
-| Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19953 to 1.20052 | | | met |
-| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 4.08 | 5.05 | 3.03 | met |
-| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2089 | 1.1973 | 1.2096 | met |
+| Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19947 to 1.20044 | | | met |
+| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 4.21 | 5.20 | 3.12 | met |
+| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2069 | 1.1980 | 1.2075 | met |
 | Box drift, -40 to 125 C | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
 | Box drift at trim codes 0 and 63 (own row) | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
-| Output mismatch sigma before trim, 30 samples at 27 C | at most 8 mV | 5.51 | | | met |
+| Output mismatch sigma before trim, 30 samples at 27 C | at most 8 mV | 5.52 | | | met |
 | Trim range below 1.2 V at code 0, and above at code 63 (own rows) | at least 20 mV | 33.2, 34.3 | 36.8, 30.5 | 37.4, 29.8 | met |
 | Supply rejection at 100 Hz | at least 50 dB | 63.6 | 59.4 | 74.0 | met |
-| Power-down current at 125 C | at most 200 nA | 5.39 | 5.05 | 6.03 | met |
-| Power-down current at 125 C, trim codes 0 and 63 (own row) | at most 200 nA | 5.39 | 5.05 | 6.03 | met |
+| Power-down current at 125 C | at most 200 nA | 5.39 | 5.04 | 6.03 | met |
+| Power-down current at 125 C, trim codes 0 and 63 (own row) | at most 200 nA | 5.39 | 5.04 | 6.03 | met |
 | Enabled current less the load's 60 uA | at most 80 uA | 61.6 | | | met |
-| Core loop phase margin | at least 45 deg | 63.3 | 68.1 | 56.9 | met |
-| Buffer phase margin | at least 45 deg | 66.4 | 69.6 | 61.0 | met |
+| Core loop phase margin | at least 45 deg | 63.2 | 68.0 | 56.8 | met |
+| Buffer phase margin | at least 45 deg | 73.0 | 76.6 | 67.3 | met |
 | Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.71 | 1.47 | met |
 | Core output (the selected tap) after both supply ramps | 1.164 to 1.236 V | 1.2011 | 1.1974 | 1.1966 | met |
 | Wake-up after 1 ms of sleep less that from power-down, at -40 and 125 C (own row) | -0.1 to 0.1 us | below 1 ns | below 1 ns | below 1 ns | met |
-| Model wake-up against transistors (model 3.86 / 4.98 / 3.40 us) | at most 20 % | 5.3 | 1.5 | 12.2 | met |
-| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.94 | 0.81 | 1.19 | met |
-| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.6 | 11.4 | 16.0 | missed |
+| Model wake-up against transistors (model 3.86 / 5.05 / 3.41 us) | at most 20 % | 8.2 | 2.7 | 9.3 | met |
+| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.94 | 0.82 | 1.19 | met |
+| Supply rejection at 100 kHz (stretch) | at least 35 dB | 13.7 | 11.5 | 16.1 | missed |
 | Box drift at typical (stretch) | at most 35 ppm/C | 24.4 | | | met |
 
 The drawn core (`signoff/fw_core.toml`, kind analog) passes every check: zero DRC
@@ -83,22 +83,28 @@ errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netg
 The production trim (`benches/trim.sp`) wakes each mismatch sample at code 32,
 measures the step from codes 0 and 63 (1.064 to 1.081 mV), computes the code, wakes
 again at it and at its neighbour toward 1.2 V, and keeps the closer. Over the 30
-samples of `make record` it chose codes 21 to 38 and left every sample within
-0.52 mV of 1.2 V.
+samples of `make record` it chose codes 21 to 41 and left every sample within
+0.53 mV of 1.2 V.
 
 The model's average supply current against conversion rate (1 to 50 kHz, `en`
 high for the wake-up plus 5 us) is 0.94 uA at 1 kHz and 46.8 uA at 50 kHz at tt,
-and the macro itself draws 44.1 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
-The output noise from 10 Hz to 1 MHz is 0.58 to 0.87 mV rms, 49 to 72 % of the
-0.1 % settling band. The error amplifier less its pair gives 43 to 47 % of it, the
+and the macro itself draws 43.6 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
+The output noise from 10 Hz to 1 MHz is 0.54 to 0.82 mV rms, 45 to 68 % of the
+0.1 % settling band. The error amplifier less its pair gives 42 to 46 % of it, the
 input pair 22 to 25 % and the core's resistors 21 to 22 % (`make noise`,
 `doc/runs/noise.txt`).
 
 A 300-sample run of the mismatch bench with the extracted core (`make mismatch300`,
-recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.19 mV before trim. Against
+recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.29 mV before trim. Against
 the first drawing at tt (`make drawings`, `doc/runs/drawings.txt`), the redrawn core
-with the trim selector wakes in 4.08 us against 3.96 us, drifts 24.42 against
-24.43 ppm/C, and shows a 30-sample sigma of 5.51 against 4.75 mV. CROSSINGS
+with the trim selector wakes in 4.21 us against 3.96 us, drifts 24.42 against
+24.43 ppm/C, and shows a 30-sample sigma of 5.52 against 4.75 mV. The corner
+crossings (`make crossings`, `doc/runs/crossings.txt`), with the trim bench among
+them, kept every binding row and every own row met. Their first run with the trim
+found vref peaking at 1.268 V at ss with low passives, because the buffer's input
+kicks the high-resistance tap, and a 0.35 pF capacitor on vsel now holds it to
+1.2225 V. The enabled current, which binds at tt alone, is 86 uA at ff, 1.62 V and
+125 C there.
 The datasheet is in `doc/datasheet.rst`, the design review in
 `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
@@ -115,9 +121,9 @@ from the fault runs of `make record`, whose worst value and range
 | pnp_group_of_seven | 7 Q2 units where 8 are meant | vref_typ | 1.2011 V | 1.1662 V at tt |
 | bias_release_tied_off | the gate of the bias start-up's release sense tied to vss | bias_start_fast | 1.00 / 0.71 / 1.47 uA | no value at tt and slow (vsel never enters its window), 0 uA at fast |
 | pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 63.6 / 59.4 / 74.0 dB | 0 dB at every corner |
-| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 5.39 / 5.05 / 6.03 nA | 4794 / 2487 / 8281 nA |
-| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.94 / 0.81 / 1.19 uA | 5.61 / 2.77 / 9.39 uA |
-| trim_levels_reversed | the trim selector's levels driven in reverse bit order | trimmed_vref | 1.19953 to 1.20052 V | 27 of 30 samples outside, 1.1845 to 1.2149 V |
+| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 5.39 / 5.04 / 6.03 nA | 4794 / 2487 / 8281 nA |
+| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.94 / 0.82 / 1.19 uA | 5.61 / 2.81 / 9.39 uA |
+| trim_levels_reversed | the trim selector's levels driven in reverse bit order | trimmed_vref | 1.19947 to 1.20044 V | 29 of 30 samples outside, 1.1834 to 1.2154 V |
 
 The drawn core has its own layout fault, q1_swapped_with_q2 (Q1 one pitch off the
 array centre), which moves the worst centroid offset from 0 to 7.2 um
