@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
+import gen_fw_trim  # noqa: E402
 import gmid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,9 +284,10 @@ def ngspice(text, folder, name):
 
 def trim_string():
     """The trim string's 64 units from vtrim to vtop, with the code-32 tap named vsel."""
-    nodes = ["vtrim"] + [f"tap{index}" for index in range(1, 64)] + ["vtop"]
-    nodes[32] = "vsel"
-    return "\n".join(f"xstring_{index + 1} {nodes[index + 1]} {nodes[index]} 0 sky130_fd_pr__res_high_po_1p41 l=45" for index in range(64))
+    taps = gen_fw_trim.TAPS
+    nodes = [gen_fw_trim.tap(index) for index in range(taps)] + ["vtop"]
+    nodes[taps // 2] = "vsel"
+    return "\n".join(f"xstring_{index + 1} {nodes[index + 1]} {nodes[index]} 0 {gen_fw_trim.UNIT}" for index in range(taps))
 
 
 def core_deck(section, temperatures, offset=0.0, seed=None):
