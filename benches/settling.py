@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Wake-up settling of vref from a transient record."""
+"""Wake-up settling and supply-step response of vref from a transient record."""
 import argparse
 import os
 import sys
 from pathlib import Path
 
 COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)"]
+STEP_COLUMNS = ["time", "v(vdd)", "v(vref)", "v(buffer_out)", "v(xdut.vtop)"]
 BAND = 1e-3
 FINAL_SPAN = 2e-6
 GUARD = 20e-9
@@ -13,6 +14,9 @@ AGREEMENT = 5e-4
 VREF_LOW, VREF_HIGH = 1.164, 1.236
 LOAD_OHMS = 20e3
 FAILED_US = 1000.0
+FAILED_MV = 1000.0
+STEP_LEAST = 0.05
+BEFORE_SPAN = 1e-6
 
 
 class RecordError(Exception):
@@ -37,11 +41,11 @@ def read_columns(path, minimum_rows=2):
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
-def read_record(path):
-    """Columns of the wakeup bench's record, which begins with time, en, vref and the supply current."""
+def read_record(path, columns=COLUMNS):
+    """Columns of a transient record that begins with the given columns, time first."""
     record = read_columns(path, minimum_rows=10)
-    if list(record)[:len(COLUMNS)] != COLUMNS:
-        raise RecordError(f"{path}: header does not begin with {' '.join(COLUMNS)}")
+    if list(record)[:len(columns)] != columns:
+        raise RecordError(f"{path}: header does not begin with {' '.join(columns)}")
     times = record["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise RecordError(f"{path}: time does not increase")
@@ -164,16 +168,81 @@ def shift(record):
             ("long_sleep_vref_delta_mv", (ends[1] - ends[0]) * 1e3)]
 
 
+def supply_edges(record):
+    """(time, direction) of each supply step, direction +1 rising and -1 falling."""
+    times, supply = record["time"], record["v(vdd)"]
+    low, high = min(supply), max(supply)
+    if high - low < STEP_LEAST:
+        raise RecordError(f"the supply moves by {(high - low) * 1e3:.1f} mV, less than a step")
+    level = (low + high) / 2
+    edges = [(time, 1) for time in crossings(times, supply, level, True)]
+    edges += [(time, -1) for time in crossings(times, supply, level, False)]
+    edges.sort()
+    if not edges or edges[0][0] - BEFORE_SPAN < times[0]:
+        raise RecordError("no settled time before the first supply step")
+    return edges
+
+
+def step_spans(times, edges):
+    """(start, end, direction) from each supply edge to just before the next, or to the record's end."""
+    ends = [time - GUARD for time, _ in edges[1:]] + [times[-1]]
+    return [(start, end, direction) for (start, direction), end in zip(edges, ends)]
+
+
+def excursion(times, values, start, end):
+    """Largest distance of values between start and end from their mean over the span before start."""
+    before = mean(times, values, start - BEFORE_SPAN, start)
+    inside = [value for time, value in zip(times, values) if start <= time <= end]
+    if not inside:
+        raise RecordError(f"no samples between {start:g} and {end:g} s")
+    return max(abs(value - before) for value in inside)
+
+
+def step(record):
+    """Excursion and recovery of vref and of the buffer alone at each supply step, worst of all edges, and vtop's excursion."""
+    times = record["time"]
+    spans = step_spans(times, supply_edges(record))
+    result = []
+    for column, name in (("v(vref)", "vref"), ("v(buffer_out)", "buffer")):
+        values = record[column]
+        moved, settled = [], []
+        for start, end, direction in spans:
+            final = mean(times, values, end - FINAL_SPAN, end)
+            recovery = settling_time(times, values, start, end, final) if VREF_LOW <= final <= VREF_HIGH else None
+            moved.append(excursion(times, values, start, end))
+            settled.append(recovery)
+            edge = "up" if direction > 0 else "down"
+            result.append((f"{name}_step_{edge}_mv", moved[-1] * 1e3))
+            result.append((f"{name}_recovery_{edge}_us", FAILED_US if recovery is None else recovery * 1e6))
+
+        # Print failing values unless the output settles inside its window after every edge
+        good = all(recovery is not None for recovery in settled)
+        result.append((f"{name}_step_mv", max(moved) * 1e3 if good else FAILED_MV))
+        result.append((f"{name}_recovery_us", max(settled) * 1e6 if good else FAILED_US))
+
+    # Show how far the core's output moves, which reaches vref through the trim tap
+    vtop = record["v(xdut.vtop)"]
+    result.append(("vtop_step_mv", max(excursion(times, vtop, start, end) for start, end, _ in spans) * 1e3))
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", nargs="?", help="the record, by default wakeup.dat (long_sleep.dat with --shift) in $SIGNOFF_DIR")
-    parser.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
+    parser.add_argument("record", nargs="?",
+                        help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step) in $SIGNOFF_DIR")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
+    modes.add_argument("--step", action="store_true", help="measure the response to supply steps")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    record = arguments.record or folder / ("long_sleep.dat" if arguments.shift else "wakeup.dat")
-    measure = shift if arguments.shift else figures
+    if arguments.step:
+        default, measure, columns = "supply_step.dat", step, STEP_COLUMNS
+    elif arguments.shift:
+        default, measure, columns = "long_sleep.dat", shift, COLUMNS
+    else:
+        default, measure, columns = "wakeup.dat", figures, COLUMNS
     try:
-        for name, value in measure(read_record(record)):
+        for name, value in measure(read_record(arguments.record or folder / default, columns)):
             print(f"{name} = {value:.6g}")
     except RecordError as error:
         sys.exit(f"settling: {error}")
