@@ -45,7 +45,7 @@ wakeup: gds model
 # Ignore the verdict of signoff sim here, because it judges the tt-only supply_current row at
 # every corner. The plot script still fails on any record that a run did not write.
 plots: all
-	-$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr --corner tt,slow,fast --out build/plots/sim
+	-$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup drift psrr supply_step --corner tt,slow,fast --out build/plots/sim
 	$(PYTHON) benches/plot_datasheet.py build/plots/sim/spec doc/plots
 
 test: all

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves from the wakeup, drift and psrr benches."""
+"""Datasheet curves from the wakeup, drift, psrr and supply_step benches."""
 import argparse
 import sys
 from pathlib import Path
@@ -51,9 +51,36 @@ def curves(runs, bench, x_name, y_name, path, note, labels, logarithmic):
     save(figure, path, note)
 
 
+def supply_steps(runs, path, note):
+    """vref and the buffer alone against time from each supply edge, less their level before it."""
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), dpi=100, sharey=True)
+    for corner, label in CORNERS.items():
+        try:
+            record = settling.read_record(runs / f"supply_step/{corner}/supply_step.dat", settling.STEP_COLUMNS)
+            edges = settling.supply_edges(record)
+        except settling.RecordError as error:
+            sys.exit(f"plot_datasheet: {error}")
+        times = record["time"]
+        for axis, (edge, _) in zip(axes, edges):
+            for column, style, name in (("v(vref)", "-", label), ("v(buffer_out)", "--", None)):
+                before = settling.mean(times, record[column], edge - settling.BEFORE_SPAN, edge)
+                points = [(time - edge, value - before) for time, value in zip(times, record[column]) if -0.2e-6 <= time - edge <= 2e-6]
+                axis.plot([time * 1e6 for time, _ in points], [value * 1e3 for _, value in points], style,
+                          color=f"C{list(CORNERS).index(corner)}", label=name, linewidth=0.9 if style == "-" else 0.7)
+    axes[0].set_title("100 mV step in 10 ns, down at tt and fast, up at slow", fontsize=8)
+    axes[1].set_title("the step back", fontsize=8)
+    for axis in axes:
+        axis.axhspan(-1.2, 1.2, color="gray", alpha=0.15, linewidth=0)
+        axis.set_xlabel("time from the supply edge (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("change of output (mV)")
+    axes[0].legend(fontsize=7, title="vref solid, buffer alone dashed", title_fontsize=7)
+    save(figure, path, note)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="the spec folder of a signoff sim of wakeup, drift and psrr")
+    parser.add_argument("runs", help="the spec folder of a signoff sim of wakeup, drift, psrr and supply_step")
     parser.add_argument("out", help="folder for the PNG files")
     arguments = parser.parse_args()
     runs, out = Path(arguments.runs), Path(arguments.out)
@@ -82,6 +109,9 @@ def main():
            ("temperature (C)", "vref (V)", "Output against temperature"), logarithmic=False)
     curves(runs, "psrr", "frequency", "rejection", out / "psrr.png", note,
            ("frequency (Hz)", "supply rejection (dB)", "Supply rejection at vref"), logarithmic=True)
+
+    # Plot the response to both supply steps
+    supply_steps(runs, out / "supply_step.png", note)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,9 @@ xrbias rtop vss vss sky130_fd_pr__res_high_po_0p69 l=119.00 ; 56.6 kOhm sets 1 u
 * mirror the branch current
 xm3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=2.00 ad=1.11 as=1.11 pd=8.26 ps=8.26 ; gm/ID 13 at 1 uA, moderate inversion keeps vsg under 1.25 V at slow
 xm4 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=2.00 ad=1.11 as=1.11 pd=8.26 ps=8.26 ; gm/ID 13 at 1 uA, unit of xm3
+* Hold the mirrors' source-gate voltage through a fast supply step, which would otherwise dip every
+* bias current by several percent until the loop restores it.
+xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF against pgate's 30 fF to vss
 
 * source ib_amp, 2 uA
 xamp1 ib_amp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=2.00 ad=1.11 as=1.11 pd=8.26 ps=8.26 ; gm/ID 13 at 1 uA, unit of xm3, L 2 for output resistance

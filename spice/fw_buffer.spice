@@ -31,9 +31,14 @@ XM10 sink_a mirror vss vss sky130_fd_pr__nfet_01v8 w=6.00 l=8.00 ad=1.74 as=1.74
 XM11 out gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=60.00 l=0.50 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; gm/ID 12.78 at 62.8 uA, saturated with 0.42 V of VDS at 1.62 V
 XM12 out ib_buf vss vss sky130_fd_pr__nfet_01v8 w=4.00 l=2.00 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 16.16 at 2.81 uA, sink beside the 20 kOhm load
 
-* compensation
-XRZ gate2 miller vss sky130_fd_pr__res_high_po_1p41 l=40 ; about 9.4 kOhm, zero near the output pole
+* indirect compensation
+* Return Cc into sink_a, the source of the cascode XM8, rather than into gate2, so that gate2
+* follows vdd through a supply step. Keep XRZ short: a longer resistor narrows the margin of the
+* inner loop through XM8 and XM11 until it oscillates near 14 MHz (9.4 kOhm did at every corner).
+XRZ sink_a miller vss sky130_fd_pr__res_high_po_1p41 l=6 ; about 1.4 kOhm, adds to XM8's 1/gm in the zero
 XCC miller out sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; about 1.3 pF, sets UGF and slew
+XCG gate2 vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, holds XM11's VGS through a supply step and damps the inner loop
+XCN ncas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, holds ncas to vss because the output follows it at high frequency
 
 * power-down clamps
 XS0 ib_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp
@@ -53,7 +58,7 @@ CWtail tail vss 3f ; estimated wire load
 CWfold_a fold_a vss 5f ; estimated wire load
 CWfold_b fold_b vss 5f ; estimated wire load
 CWmirror mirror vss 4f ; estimated wire load
-CWsink_a sink_a vss 2f ; estimated wire load
+CWsink_a sink_a vss 4f ; estimated wire load
 CWsink_b sink_b vss 2f ; estimated wire load
 CWgate2 gate2 vss 5f ; estimated wire load
 CWmiller miller vss 3f ; estimated wire load

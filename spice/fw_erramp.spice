@@ -53,8 +53,19 @@ xmn5d y1 x2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=
 
 * output stage
 xmp5 vtop g2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; gm/ID 17.22 at 8.44 uA, L 0.5 keeps C(g2) near 0.25 pF
-xrz g2 gz vss sky130_fd_pr__res_high_po_0p69 l=320 ; 151 kOhm puts the zero near 1 MHz, over the sense tap pole
-xcc gz vtop sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 ; Miller capacitor, loop UGF 330 to 560 kHz
+xcv g2 vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF holds g2 to vdd at high frequency and damps the inner loop through Cc, Rz and xmn3
+
+* indirect compensation
+* Return Cc into y1, the source of the NMOS cascode on the g2 side, rather than into g2. g2 is then
+* free to follow vdd, so a supply step no longer lands on the gate-source voltage of xmp5.
+xrz y1 gz vss sky130_fd_pr__res_high_po_0p69 l=320 ; 151 kOhm puts the zero near 1 MHz, over the sense tap pole
+xcc gz vtop sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 ; compensation capacitor, loop UGF 350 to 590 kHz
+
+* supply feedforward
+* A supply step moves d1 and d2 with pcas, and the pair's drain capacitance pushes its charge into
+* g2 at once but into x2 only through the slow mirror. Draw the same charge back through each cascode.
+xcy1 y1 vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 0.25 pF, about the pair's drain capacitance
+xcy2 y2 vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 0.25 pF, the same on the mirror side
 
 * start-up interlock
 * Hold g2 at vdd while d2 is low, so that neither the start-up nor a supply ramp can raise vtop

@@ -167,3 +167,104 @@ def test_bad_long_sleep_record_fails(name):
     assert done.returncode != 0
     assert "settling:" in done.stderr
     assert "long_sleep_shift_us" not in done.stdout
+
+
+def write_step_record(path, edges, vref, buffer=None, vtop=None, start_level=1.8, stop=30e-6):
+    """A supply-step record: the supply steps by each (time, volts) edge, and each output is a function of time."""
+    buffer = buffer or vref
+    vtop = vtop or (lambda t: 1.235)
+    lines = [" ".join(settling.STEP_COLUMNS)]
+    time = 0.0
+    while time <= stop:
+        supply = start_level + sum(volts for edge, volts in edges if time >= edge)
+        lines.append(f"{time:.9e} {supply:.6e} {vref(time):.9e} {buffer(time):.9e} {vtop(time):.9e}")
+        time += STEP
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def kick(edges, height, tau):
+    """1.2 V, kicked at each (time, sign, scale) edge by sign times scale times height, returning with tau."""
+    def response(t):
+        level = 1.2
+        for edge, sign, scale in edges:
+            if t >= edge:
+                level += sign * scale * height * math.exp(-(t - edge) / tau)
+        return level
+    return response
+
+
+def step_figures(path):
+    return dict(settling.step(settling.read_record(path, settling.STEP_COLUMNS)))
+
+
+def test_known_step_response(tmp_path):
+    print("settling: a 30 mV kick returning with 0.2 us at each supply edge")
+    vref = kick([(10e-6, -1, 1), (20e-6, 1, 1)], 30e-3, 0.2e-6)
+    record = write_step_record(tmp_path / "supply_step.dat", [(10e-6, -0.1), (20e-6, 0.1)], vref)
+    result = step_figures(record)
+    assert result["vref_step_mv"] == pytest.approx(30, rel=0.01)
+    assert result["vref_step_down_mv"] == pytest.approx(30, rel=0.01)
+    assert result["vref_step_up_mv"] == pytest.approx(30, rel=0.01)
+    expected = 0.2 * math.log(30e-3 / (1.2e-3))
+    assert result["vref_recovery_us"] == pytest.approx(expected, rel=0.02)
+    assert result["vref_recovery_down_us"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(40e-3, 10e-3), (10e-3, 40e-3)])
+def test_worst_edge_in_both_orders(tmp_path, first, second):
+    print(f"settling: kicks of {first * 1e3:g} and {second * 1e3:g} mV give 40 mV")
+    vref = kick([(10e-6, -1, first / 10e-3), (20e-6, 1, second / 10e-3)], 10e-3, 0.2e-6)
+    record = write_step_record(tmp_path / "supply_step.dat", [(10e-6, -0.1), (20e-6, 0.1)], vref)
+    result = step_figures(record)
+    assert result["vref_step_mv"] == pytest.approx(40, rel=0.01)
+    assert result["vref_step_down_mv"] == pytest.approx(first * 1e3, rel=0.01)
+    assert result["vref_step_up_mv"] == pytest.approx(second * 1e3, rel=0.01)
+    assert result["vref_recovery_us"] == pytest.approx(0.2 * math.log(40 / 1.2), rel=0.02)
+
+
+def test_edges_named_by_direction(tmp_path):
+    print("settling: a supply that rises first names its first edge up")
+    vref = kick([(10e-6, 1, 2), (20e-6, -1, 1)], 10e-3, 0.2e-6)
+    record = write_step_record(tmp_path / "supply_step.dat", [(10e-6, 0.1), (20e-6, -0.1)], vref, start_level=1.62)
+    result = step_figures(record)
+    assert result["vref_step_up_mv"] == pytest.approx(20, rel=0.01)
+    assert result["vref_step_down_mv"] == pytest.approx(10, rel=0.01)
+
+
+def test_buffer_and_vtop_apart(tmp_path):
+    print("settling: the buffer alone and vtop are measured on their own columns")
+    edges = [(10e-6, -0.1), (20e-6, 0.1)]
+    vref = kick([(10e-6, -1, 1), (20e-6, 1, 1)], 30e-3, 0.2e-6)
+    buffer = kick([(10e-6, -1, 1), (20e-6, 1, 1)], 5e-3, 0.05e-6)
+    vtop = lambda t: 1.235 + (0.06 if 10e-6 <= t < 10.1e-6 else 0.0)
+    result = step_figures(write_step_record(tmp_path / "supply_step.dat", edges, vref, buffer, vtop))
+    assert result["buffer_step_mv"] == pytest.approx(5, rel=0.01)
+    assert result["buffer_recovery_us"] == pytest.approx(0.05 * math.log(5 / 1.2), rel=0.05)
+    assert result["vtop_step_mv"] == pytest.approx(60, rel=0.01)
+    assert result["vref_step_mv"] == pytest.approx(30, rel=0.01)
+
+
+def test_output_that_never_returns_fails(tmp_path):
+    print("settling: vref stuck 100 mV low after the second edge must fail")
+    vref = lambda t: 1.2 if t < 20e-6 else 1.1
+    result = step_figures(write_step_record(tmp_path / "supply_step.dat", [(10e-6, -0.1), (20e-6, 0.1)], vref))
+    assert result["vref_step_mv"] == settling.FAILED_MV
+    assert result["vref_recovery_us"] == settling.FAILED_US
+    assert result["vref_recovery_up_us"] == settling.FAILED_US
+
+
+def test_flat_supply_fails(tmp_path):
+    print("settling: a record whose supply never steps must fail")
+    record = write_step_record(tmp_path / "supply_step.dat", [], lambda t: 1.2)
+    with pytest.raises(settling.RecordError):
+        step_figures(record)
+
+
+@pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
+def test_bad_step_record_fails(name):
+    print(f"settling: {name} must make the supply-step script fail")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), "--step", str(CASES / name)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "settling:" in done.stderr
+    assert "vref_step_mv" not in done.stdout
