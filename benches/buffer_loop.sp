@@ -91,6 +91,13 @@ let phase_at_ugf = -180
 meas ac ugf when gain_db=0 fall=1
 meas ac phase_at_ugf find phase_deg at=ugf
 let found = ugf gt 0
+
+* fail the margin where the gain climbs back through 0 dB, as an inner loop that rings does
+let regain = vecmax((real(frequency) gt 1.5 * ugf) * (gain_db gt 0))
+if regain gt 0
+  echo "loop gain rises through 0 dB again above the crossover"
+  let found = 0
+end
 let phase_margin = 180 + phase_at_ugf - 360 * floor((phase_deg[0] + 180) / 360)
 
 * figures, or failing values where the loop does not regulate

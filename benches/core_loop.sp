@@ -96,6 +96,13 @@ meas ac crossover_deg find loop_deg at=ugf
 meas ac gain_100hz find loop_db at=100
 let margin = 180 + crossover_deg
 
+* fail the margin where the gain climbs back through 0 dB, as an inner loop that rings does
+let regain = vecmax((real(frequency) gt 1.5 * ugf) * (loop_db gt 0))
+if regain gt 0
+  echo "loop gain rises through 0 dB again above the crossover, margin forced to 0"
+  let margin = 0
+end
+
 * fail the margin unless the loop regulates
 if $loop_regulates
   echo "loop regulates"
