@@ -7,11 +7,11 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
-CROSSING_BENCHES := wakeup sleep drift psrr core_loop buffer_loop ramp_fast ramp_slow trim
+CROSSING_BENCHES := wakeup sleep drift psrr supply_step core_loop buffer_loop ramp_fast ramp_slow trim
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty drawings clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty drawings compensation clean
 
 all: sizing gds model
 
@@ -131,6 +131,23 @@ drawings: all
 	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --out build/drawings/redrawn || exit 1; \
 	  echo; echo "this tree with fw_core as its schematic, for the share of the drawing itself:"; \
 	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --schematic --out build/drawings/schematic; } | tee doc/runs/drawings.txt
+
+# Compare both amplifiers' indirect compensation with the Miller design before it, the last landed
+# tree without it, at the sign-off corners; the older tree gets this tree's supply-step bench. The
+# verdict of signoff sim is ignored, because it judges the tt-only supply_current row at every corner.
+MILLER ?= 361c002
+COMPENSATION_BENCHES := supply_step psrr core_loop buffer_loop wakeup
+compensation: all
+	rm -rf build/miller && mkdir -p build/miller doc/runs
+	git archive $(MILLER) | tar -x -C build/miller
+	cp benches/supply_step.sp benches/settling.py build/miller/benches/
+	cp signoff/felrefwake.toml build/miller/signoff/
+	$(MAKE) -C build/miller gds model
+	-{ echo "Indirect compensation against the Miller design, recorded by make compensation at tt, slow and fast"; \
+	  echo; echo "Miller design, tree $(MILLER), with this tree's supply-step bench and configuration:"; \
+	  cd build/miller && $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(COMPENSATION_BENCHES) --corner tt,slow,fast --out ../compensation/miller; cd ../..; \
+	  echo; echo "indirect compensation, this tree:"; \
+	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(COMPENSATION_BENCHES) --corner tt,slow,fast --out build/compensation/indirect; } | tee doc/runs/compensation.txt
 
 clean:
 	rm -rf build

@@ -117,14 +117,14 @@ bench. The power-down current is taken at 125 C at every corner.
      - 1.1967
    * - Wake-up to 0.1 %, worst of 20 us and 2 us of sleep (us)
      - at most 10
-     - 4.21
-     - 5.20
-     - 3.12
+     - 3.41
+     - 5.41
+     - 2.90
    * - Peak of vref during wake-up (V)
      - at most 1.236
-     - 1.2069
-     - 1.1980
-     - 1.2075
+     - 1.2013
+     - 1.1973
+     - 1.2003
    * - Box drift, -40 to 125 C (ppm/C)
      - at most 60
      - 24.4
@@ -132,14 +132,24 @@ bench. The power-down current is taken at 125 C at every corner.
      - 25.1
    * - Supply rejection at 100 Hz (dB)
      - at least 50
-     - 63.6
-     - 59.4
-     - 74.0
+     - 64.1
+     - 59.7
+     - 78.1
    * - Supply rejection at 100 kHz (dB)
      - stretch goal 35
-     - 13.7
-     - 11.5
-     - 16.1
+     - 42.6
+     - 40.7
+     - 47.4
+   * - Largest move of vref after a 100 mV supply step in 10 ns, down or up (mV)
+     - at most 20
+     - 8.1
+     - 6.8
+     - 9.7
+   * - Time from that step until vref stays within 0.1 % (us)
+     - at most 1
+     - 0.94
+     - 0.96
+     - 0.84
    * - Power-down current at 125 C (nA)
      - at most 200
      - 5.39
@@ -152,24 +162,24 @@ bench. The power-down current is taken at 125 C at every corner.
      - 93.3
    * - Error amplifier loop phase margin (deg)
      - at least 45
-     - 63.2
-     - 68.0
-     - 56.8
+     - 61.6
+     - 67.3
+     - 54.7
    * - Buffer phase margin (deg)
      - at least 45
-     - 73.0
-     - 76.6
-     - 67.3
+     - 67.6
+     - 72.1
+     - 61.9
    * - Model wake-up (us), source: model
      -
-     - 3.86
-     - 5.05
-     - 3.41
+     - 3.48
+     - 4.58
+     - 3.16
    * - Model wake-up against the transistors (%), source: model and extracted core
      - at most 20
-     - 8.2
-     - 2.7
-     - 9.3
+     - 1.9
+     - 15.3
+     - 9.1
 
 The enabled current at slow and fast comes from the macro's wake-up that the
 model bench simulates at each corner (printed as idd_on_ua in
@@ -187,10 +197,10 @@ Output mismatch, before trim, at tt and 27 C (source: extracted core):
      - Sigma (mV)
    * - ``make record``
      - 30
-     - 5.52
+     - 5.24
    * - ``make mismatch300``, recorded in ``doc/runs/mismatch_300.txt``
      - 300
-     - 5.29
+     - 5.47
 
 The trim (below) removes this error at test.
 
@@ -231,27 +241,27 @@ steps on each mismatch sample with the step measured on the sample:
      - fast
    * - Trimmed vref at 27 C, every one of 30 mismatch samples (V)
      - 1.1988 to 1.2012
-     - 1.19947 to 1.20044
+     - 1.19948 to 1.20046
      -
      -
    * - Largest trimmed error over the 30 samples (mV)
      -
-     - 0.53
+     - 0.52
      -
      -
    * - Untrimmed vref over the same samples (V)
      -
-     - 1.1904 to 1.2122
+     - 1.1893 to 1.2110
      -
      -
    * - Codes chosen over the same samples
      -
-     - 21 to 41
+     - 22 to 42
      -
      -
    * - Step measured from codes 0 and 63 (mV)
      -
-     - 1.064 to 1.081
+     - 1.057 to 1.083
      -
      -
    * - 1.2 V less vref at code 0 (mV)
@@ -290,8 +300,8 @@ Wake-up and conversion timing
 
 Take ``en`` high, wait 10 us, then sample vref for as long as the conversion needs,
 and take ``en`` low. 10 us covers every corner with margin. If your part runs at
-one known condition you can use the corner's figure above instead. Hold the supply
-steady while you sample (see Temperature and supply).
+one known condition you can use the corner's figure above instead. After a fast
+step of the supply, allow 1 us before you sample (see Supply steps).
 
 The sequence is the same every time, because power-down clamps every
 high-impedance node. The block benches give its steps at each corner (source:
@@ -307,30 +317,33 @@ record``):
      - slow
      - fast
    * - Bias current within 1 % of final (us)
-     - 0.38
-     - 0.46
-     - 0.32
+     - 1.03
+     - 1.29
+     - 0.82
    * - Core start-up lets go of the output stage (us)
-     - 2.34
-     - 3.33
-     - 1.76
+     - 2.05
+     - 2.90
+     - 1.57
    * - vtop at that moment (V)
-     - 0.79
-     - 0.76
-     - 0.94
+     - 0.89
+     - 0.86
+     - 1.01
    * - vref within 0.1 % (us)
-     - 4.21
-     - 5.20
-     - 3.12
+     - 3.41
+     - 5.41
+     - 2.90
 
 The error amplifier's output stage is held off until its first stage is alive,
 the core start-up then pulls it on until vtop passes about 0.8 V, and the core
 loop settles while the buffer follows. The buffer's NMOS input pair follows the
-selected tap only once it passes about 0.8 V, so vref stays near vss for the first
-2 to 3.5 us. The tap's source resistance (about 175 kOhm at code 32) and the tree
-drive the buffer's input, and about 0.35 pF on vsel holds the kick of the buffer's
-input pair as it comes alive. Together they cost 0.25 us of wake-up at tt against
-the design without trim (see Drawn core).
+selected tap only once it passes about 0.8 V, so vref stays within about 60 mV of
+vss until about 2.5 us at tt and 3.9 us at slow. At fast it rests near 0.38 V from
+about 1.1 to 1.7 us before it rises (``make plots``). The 1 pF that holds the bias
+mirror's gate to vdd through supply steps (see Supply steps) slows the bias
+current's settling, but the core's release comes earlier than before. The tap's
+source resistance (about 175 kOhm at code 32) and the tree drive the buffer's
+input, and about 0.35 pF on vsel holds the kick of the buffer's input pair as it
+comes alive.
 A wake-up after 1 ms of sleep differs from one out of a long power-down by under
 1 ns and under 0.1 uV (``make record``, rows long_sleep_shift and long_sleep_vref,
 at -40 C and 125 C).
@@ -338,10 +351,11 @@ at -40 C and 125 C).
 .. image:: plots/wakeup.png
 
 Source: extracted core, ``make plots``. vref stays below 1.236 V at every corner
-and crossing while it settles (1.2225 V at worst, ss with low passives, in
-``doc/runs/crossings.txt``). Before it
-rises it can dip to about -40 mV for a few hundred nanoseconds at slow, when the
-output stage turns on.
+and crossing while it settles (1.2013 V at worst, at tt in ``make record``; at
+most 1.2000 V at the crossings in ``doc/runs/crossings.txt``), and dips at most
+2 mV below vss before it rises. Inside the macro, vtop overshoots before the buffer
+is up: it peaks at 1.2407 / 1.2732 / 1.2641 V at tt / slow / fast and at up to
+1.3479 V at ff, 1.98 V, 125 C with high passives, which vref does not see.
 
 Duty-cycled supply current
 --------------------------
@@ -365,41 +379,41 @@ Source: model, ``make duty`` (``doc/runs/duty.txt``), with the macro at 50 kHz
      - slow
      - fast
    * - en high for (us)
-     - 8.86
-     - 10.05
-     - 8.41
+     - 8.48
+     - 9.58
+     - 8.16
    * - 1 kHz
-     - 0.94
-     - 0.82
-     - 1.19
+     - 0.90
+     - 0.79
+     - 1.15
    * - 2 kHz
-     - 1.87
-     - 1.65
-     - 2.37
+     - 1.79
+     - 1.58
+     - 2.30
    * - 5 kHz
-     - 4.68
-     - 4.11
-     - 5.93
+     - 4.48
+     - 3.95
+     - 5.73
    * - 10 kHz
-     - 9.36
-     - 8.22
-     - 11.8
+     - 8.96
+     - 7.89
+     - 11.5
    * - 20 kHz
-     - 18.7
-     - 16.4
-     - 23.7
+     - 17.9
+     - 15.8
+     - 22.9
    * - 50 kHz
-     - 46.8
-     - 41.1
-     - 59.2
+     - 44.8
+     - 39.5
+     - 57.3
    * - 50 kHz, extracted core
-     - 43.6
-     - 37.4
-     - 56.4
+     - 42.0
+     - 34.8
+     - 55.8
    * - model against extracted core at 50 kHz
-     - +7.4 %
-     - +9.8 %
-     - +5.0 %
+     - +6.7 %
+     - +13.5 %
+     - +2.7 %
 
 The current scales with the rate, because the power-down current (0.5 to 6.0 nA at
 the corner's own temperature) is under 0.5 % of the average even at 1 kHz. A
@@ -430,17 +444,17 @@ at the running operating point with the 5 pF and 20 kOhm load.
      - 1,508
      - 1,523
    * - Density at 100 kHz (nV/sqrt(Hz))
-     - 722
-     - 671
-     - 788
+     - 721
+     - 673
+     - 785
    * - Integrated, 10 Hz to 1 MHz (uV rms)
-     - 657
-     - 539
-     - 816
+     - 705
+     - 594
+     - 848
    * - Share of the 0.1 % settling band (1.2 mV)
-     - 55 %
-     - 45 %
-     - 68 %
+     - 59 %
+     - 50 %
+     - 71 %
 
 The noise bench also gives each block's share of the integrated noise power
 (``benches/noise_share.py`` sums ngspice's contribution of every device, and
@@ -454,44 +468,47 @@ checks that they add up to the total):
      - slow
      - fast
    * - Error amplifier, less its input pair
-     - 43.8 %
-     - 45.7 %
-     - 42.0 %
+     - 44.3 %
+     - 46.0 %
+     - 42.9 %
    * - Input pair (in the core)
-     - 23.7 %
-     - 21.9 %
-     - 25.1 %
+     - 23.2 %
+     - 20.4 %
+     - 25.4 %
    * - Core resistors
-     - 22.0 %
-     - 21.1 %
-     - 22.4 %
+     - 20.8 %
+     - 18.9 %
+     - 22.2 %
    * - Core PNPs
-     - 6.3 %
-     - 7.8 %
-     - 5.0 %
+     - 5.7 %
+     - 6.7 %
+     - 4.8 %
    * - Bias generator
-     - 2.2 %
-     - 1.1 %
-     - 3.8 %
+     - 4.1 %
+     - 6.0 %
+     - 3.1 %
    * - Output buffer
-     - 1.4 %
-     - 1.6 %
      - 1.3 %
+     - 1.4 %
+     - 1.2 %
    * - Trim string and selector
      - 0.6 %
-     - 0.8 %
+     - 0.6 %
      - 0.5 %
    * - Core start-up, and the bench's own resistors
      - under 0.001 %
      - under 0.001 %
      - under 0.001 %
 
-The largest single devices at tt are Q1 (3.9 %) and the four units of the error
-amplifier's NMOS mirror (xmn5a to xmn5d, 3.6 % each). The noise bandwidth is the core loop's,
+The largest single devices at tt are Q1 and the four units of the error
+amplifier's NMOS mirror (xmn5a to xmn5d), 3.5 % each. With the indirect
+compensation the integrated noise rose from 657 / 539 / 816 uV rms, the record of
+``make noise`` on the Miller design (tree 361c002); the cause has not been
+traced. The noise bandwidth is the core loop's,
 which the wake-up needs, so no filter is placed after the core.
 
 Note that the noise is large against the settling band. Flicker noise
-dominates below a few kilohertz, and the density is still 500 to 950 nV/sqrt(Hz) at
+dominates below a few kilohertz, and the density is still 430 to 840 nV/sqrt(Hz) at
 1 MHz, so the 1 MHz limit leaves some out. The noise is
 stationary, so it does not move the wake-up time, but a single sample of vref
 carries it. Filter vref or average over the conversion where the 0.1 % accuracy
@@ -506,13 +523,74 @@ Temperature and supply
 .. image:: plots/psrr.png
 
 Source: extracted core, ``make plots``. The output curvature peaks near 45 C. The
-supply rejection is about 60 to 75 dB up to a few hundred hertz and falls by 20 dB
-a decade above that, following the core loop's gain, which is why the 100 kHz
-stretch goal is missed. For the same reason a fast supply step disturbs vref: in
-probe decks of the design reviews, not project benches, a dip from 1.8 V to 1.62 V
-and back with 1 us edges took vref to 1.140 to 1.256 V for 1.8 us at tt, and a
-100 mV step in 10 ns moved it by up to 166 mV for about 1 us. Hold the supply
-steady during a conversion.
+supply rejection is 60 to 78 dB at low frequency. It holds to 4 to 13 kHz, falls
+by about 20 dB a decade above that, following the core loop's gain, and reaches
+42.6 / 40.7 / 47.4 dB at 100 kHz at tt / slow / fast (``make record``). It is
+least, 14 to 17 dB, near 1 MHz, above the core loop's crossover (350 to 590 kHz),
+and rises again to 25 to 33 dB towards 10 MHz. At the corner crossings the 100 kHz
+figure is 35.7 to 40.0 dB, but 33.6 dB at ff, 1.62 V, 125 C
+(``doc/runs/crossings.txt``).
+
+Supply steps
+------------
+
+.. image:: plots/supply_step.png
+
+The supply-step bench wakes the macro at 1 us, steps vdd by 100 mV in 10 ns at 15
+us (down at tt and fast, up at slow, so that the supply stays within 1.62 to 1.98
+V) and steps it back 10 us later. It drives the buffer alone from an ideal 1.2 V
+source beside the macro, with the same load, so the buffer's own share is visible.
+Source: extracted core, ``make record`` (bench supply_step, figures printed in the
+run's logs and in ``doc/runs/compensation.txt``), plot by ``make plots``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After a 100 mV step in 10 ns, worst of the step and its return
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Largest move of vref (mV)
+     - at most 20
+     - 8.1
+     - 6.8
+     - 9.7
+   * - Until vref stays within 0.1 % (us)
+     - at most 1
+     - 0.94
+     - 0.96
+     - 0.84
+   * - Largest move of the buffer alone (mV)
+     -
+     - 4.3
+     - 4.5
+     - 4.2
+   * - Until the buffer alone stays within 0.1 % (us)
+     -
+     - 0.04
+     - 0.05
+     - 0.04
+   * - Largest move of vtop, the core's output (mV)
+     -
+     - 15.3
+     - 15.1
+     - 15.7
+
+Both amplifiers are compensated indirectly: each one's compensation capacitor
+returns from its output into the source of its NMOS cascode, so the gate of its
+PMOS output stage is free to follow the supply, and a capacitor from that gate to
+vdd makes it do so. The buffer's share is a spike of about 4 mV that is gone in 50
+ns. What remains is the core's: vtop moves by about 15 mV and the core loop, with
+its crossover of 350 to 590 kHz, takes it back in band in under 1 us. At the
+corner crossings the move is at most 10.0 mV and the return at most 0.96 us
+(``doc/runs/crossings.txt``). On the Miller design before it (tree 361c002, with
+the same bench) the same step moved vref by 78.6 to 87.8 mV and took 1.04 to 1.61
+us to return (``make compensation``, ``doc/runs/compensation.txt``).
+
+So, after a fast step of 100 mV, wait 1 us before you sample. Slower steps and
+ripple are governed by the rejection curve above. A dip of the supply with 1 us
+edges has not been run on this design.
 
 Power-down and the enable input
 -------------------------------
@@ -605,9 +683,14 @@ noise, the supply rejection, drift, the buffer's input range or its slew, so use
 it for timing and current, and the transistors for accuracy.
 
 With the bias current halved in a copy (``make model_bias_halved``,
-``doc/runs/model_bias_halved.txt``), the transistors slow from 4.21 to 6.19 us at
-tt and the model from 3.86 to 5.72 us, so the model follows a change in the
-circuit rather than a fitted number.
+``doc/runs/model_bias_halved.txt``), the Miller design slowed from 4.21 to 6.19 us
+at tt and its model from 3.86 to 5.72 us, so the model followed a change in the
+circuit rather than a fitted number. With both amplifiers compensated indirectly
+the same copy's core start-up lets go only once vtop has reached 1.2745 V, above
+its final value, and the model bench refuses the run, because the model's pull
+phase would then end past its target. The model is therefore not checked against
+a halved bias current until the start-up's release is reworked (pending list,
+r5_wakeup).
 
 Drawn core
 ----------
@@ -728,22 +811,22 @@ also run on this tree with fw_core as its schematic:
      - Schematic core, code 32
    * - Wake-up (us)
      - 3.96
-     - 4.21
-     - 4.16
+     - 3.41
+     - 3.37
    * - Box drift (ppm/C)
      - 24.43
      - 24.42
      - 24.42
    * - Mismatch sigma, 30 samples (mV)
      - 4.75
-     - 5.52
-     - 5.95
+     - 5.24
+     - 5.38
 
-The wake-up is 0.25 us longer than on the first drawing, because the tap's source
-resistance, the tree and the capacitor on vsel now sit between the core and the
-buffer. The drawing's own wiring capacitance adds 0.05 us to the schematic core's. A 30-sample sigma scatters by about
-13 % (one standard error), so the mismatch column differs within that scatter. The
-300-sample runs give 5.29 mV here and gave 5.35 mV on the first drawing.
+The first drawing's tree also has the Miller-compensated amplifiers, so its
+wake-up is not comparable with this tree's; the drawing's own wiring capacitance
+adds 0.04 us to the schematic core's. A 30-sample sigma scatters by about 13 % (one
+standard error), so the mismatch column differs within that scatter. The
+300-sample runs give 5.47 mV here and gave 5.35 mV on the first drawing.
 
 Corner crossings
 ----------------
@@ -751,12 +834,15 @@ Corner crossings
 Each bench was also run once outside CI on the extracted core at ff with low
 passives, 1.62 V and 125 C, at ss with high passives, 1.62 V and 125 C, and with
 passives against transistors (ss with low passives at -40 C, ff with high passives
-at 125 C). The trim bench ran there too, without mismatch. Every binding row and
-every own row stayed met, and the trim range kept at least 29.6 mV each way. The
-enabled current, specified at tt alone, is 86 uA at ff, 1.62 V, 125 C. The first
-run of these crossings with the trim found vref peaking at 1.268 V at ss with low
-passives, which the capacitor on vsel now holds to 1.2225 V. The record is
-``doc/runs/crossings.txt`` (``make crossings``).
+at 125 C). The trim bench and the supply-step bench ran there too, without
+mismatch. Every binding row and every own row stayed met: the loop margins are at
+least 54.8 deg (core) and 61.4 deg (buffer), a 100 mV step moves vref by at most
+10.0 mV and it is back in band within 0.96 us, and the trim range kept at least
+29.7 mV each way. The enabled current, specified at tt alone, is 86 uA at ff, 1.62
+V, 125 C, and the stretch row psrr_100khz is 33.6 dB there, short of its 35 dB. The
+first run of these crossings with the trim found vref peaking at 1.268 V at ss
+with low passives, which the capacitor on vsel holds: the peak is now at most
+1.2000 V. The record is ``doc/runs/crossings.txt`` (``make crossings``).
 
 Not yet characterised
 ---------------------
@@ -765,8 +851,8 @@ Not yet characterised
   estimated wire loads.
 - Trim at other temperatures and supplies than 27 C and 1.8 V, and the trimmed
   output over mismatch at slow and fast.
-- Supply steps and noise on vdd during a conversion beyond the two rejection
-  figures and the probe above.
+- Supply disturbances other than the 100 mV, 10 ns step and the small-signal
+  rejection curve, such as dips with slow edges or steps larger than 100 mV.
 - Noise above 1 MHz and its effect on a sampling converter's input.
 - Load and line regulation away from the 5 pF and 20 kOhm load and the three
   corner supplies.

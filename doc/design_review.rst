@@ -6,9 +6,10 @@ it and worked from the requirements and the plan alone. A second reading of the
 plan later added the layout case R2-1. The landed first cut was then read and
 probed at the corners and crossings (R3-1 to R3-5), and the repaired design with
 its drawn core was probed again (R4). The design with its drawn core and model,
-and the plan for the trim, were read once more (R5). R5-1, R5-11 and R5-13 to
-R5-21 concern the wake-up at slow, supply steps and the enable input, which the
-next step of the design takes up. Each row below gives the failing case, its
+and the plan for the trim, were read once more (R5). Both amplifiers were
+then compensated indirectly for supply steps (R5-13, R5-17, R5-18, R6-5 and R8-5).
+R5-1, R5-11, R5-14 to R5-16 and R5-20 concern the wake-up at slow and the enable
+input, which the next step of the design takes up. Each row below gives the failing case, its
 severity, the fix taken into the design, and the test or run that covers it.
 "Not covered yet" means that the part which would cover it is still on the
 pending list (``signoff/pending``). Figures quoted as covering a row come from
@@ -232,16 +233,14 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        (1.140 to 1.256 V) and 2.1 us at ss, -40 C. With 10 ns edges vref swings
        from 0.98 to 1.49 V. g2 follows only part of the step, so xmp5 moves vtop.
      - medium
-     - None in this design. The error follows the same path as the missed
-       stretch row psrr_100khz, which is set by the core loop's gain at
-       100 kHz (UGF 330 to 560 kHz). A MIM capacitor of 0.13 to 0.5 pF from vdd
-       to g2 left psrr_100khz at 13.9 dB at tt, so the supply must be held
-       within the settling band during a conversion, as the datasheet states.
-       Compensation returned to vdd reached 40 dB in a copy but slowed the
-       wake-up to 7.5 us at slow and was not kept (Design failures, Supply
-       rejection at 100 kHz).
-     - Not covered by a row. The psrr_100khz stretch row prints the same
-       weakness at every corner.
+     - Both amplifiers are now compensated indirectly, so g2 and the buffer's
+       gate2 follow the supply (see R5-13). Before that, a MIM capacitor of 0.13
+       to 0.5 pF from vdd to g2 left psrr_100khz at 13.9 dB at tt, and
+       compensation returned to vdd reached 40 dB in a copy but slowed the
+       wake-up to 7.5 us at slow (Design failures, Supply rejection at 100 kHz).
+     - Own rows supply_step_excursion and supply_step_recovery (a 100 mV step in
+       10 ns) and psrr_100khz at every corner. The 180 mV dip with 1 us edges
+       itself has not been run again.
    * - R4-2
      - en driven at 1.62 V from a 1.98 V supply moves vref by -0.67 mV at fast
        and -0.91 mV at ff with high passives, because the en-gated PMOS clamps
@@ -369,8 +368,10 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - low
      - Not yet. A pbias boost, a stronger start-up pull and a brief tail charge
        at release come with the faster wake-up.
-     - The wakeup row at every corner holds the limit today. The 20-sample runs
-       are not covered yet (``signoff/pending``, r5_wakeup).
+     - The wakeup row at every corner holds the limit today: 5.41 us at slow
+       with both amplifiers compensated indirectly, against 5.20 us on the
+       Miller design (``doc/runs/compensation.txt``). The 20-sample runs are not
+       covered yet (``signoff/pending``, r5_wakeup).
    * - R5-12
      - The output noise is flat at 0.72 uV/rtHz to 700 kHz, 726 uV rms from 10 Hz
        to 1 MHz at tt, so a single sample of vref lies outside the 0.1 % band
@@ -385,9 +386,21 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        mV and keeps it out of its 0.1 % band for 1.0 to 1.3 us, because g2 is
        held to vtop through Cc.
      - high
-     - Not yet. Indirect compensation into y1 comes with the supply-step work.
-     - Not covered yet (``signoff/pending``, r5_supply_step). The psrr_100khz
-       stretch row prints the same weakness.
+     - Cc returns from vtop through Rz into y1, so g2 is free to follow vdd. A
+       1 pF MIM from g2 to vdd damps the inner loop through Cc, Rz and xmn3. Two
+       0.25 pF MIMs from vdd into y1 and y2 draw back through the NMOS cascodes the
+       charge that the pair's drains push into g2 and x2 when d1 and d2 follow the
+       supply, and 1 pF from the bias mirror's gate to vdd keeps the bias currents
+       from dipping. The buffer takes the same remedy (R8-5). Every variant tried
+       is in Design failures.
+     - Own rows supply_step_excursion (at most 20 mV) and supply_step_recovery
+       (at most 1 us) at every corner on the supply-step bench, which steps vdd
+       100 mV in 10 ns and back: 8.1 / 6.8 / 9.7 mV and 0.94 / 0.96 / 0.84 us at
+       tt / slow / fast (``make record``), against 83.0 / 87.8 / 78.6 mV and
+       1.04 / 1.61 / 1.27 us on the Miller design with the same bench. vtop moves
+       15.3 / 15.1 / 15.7 mV, against 222 / 213 / 227 mV before
+       (``doc/runs/compensation.txt``). At the crossings the rows give at most
+       10.0 mV and 0.96 us (``doc/runs/crossings.txt``).
    * - R5-14
      - A 5 to 10 ns low glitch on en while running drops vref to 0.19 to 0.66 V,
        and the re-wake overshoots to 1.2436 V on one of five mismatch samples at
@@ -412,30 +425,71 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - Indirect compensation with Cc into d1 leaves the 100 kHz rejection at 14.2
        dB, because d1 follows vdd through pcas.
      - high
-     - Not yet. The plan takes Cc into y1.
-     - Not covered yet (``signoff/pending``, r5_supply_step).
+     - Cc into y1, with the supply feedforward of R5-13.
+     - Stretch row psrr_100khz at every corner: 42.6 / 40.7 / 47.4 dB at tt /
+       slow / fast (``make record``), against 13.7 / 11.5 / 16.1 dB on the
+       Miller design (``doc/runs/compensation.txt``). At the crossings it gives
+       35.7 to 40.0 dB, but 33.6 dB at ff, 1.62 V, 125 C
+       (``doc/runs/crossings.txt``), short of the stretch goal there.
    * - R5-18
      - Without a series resistor the zero over the sense-tap pole is lost: 43.2
        to 44.4 deg at tt and 36.7 deg at fast.
      - high
-     - Not yet. A series resistor into y1 that keeps the zero.
-     - Not covered yet (``signoff/pending``, r5_supply_step).
+     - The 151 kOhm Rz stays in series with Cc into y1 and keeps the zero near
+       1 MHz. Above the zero the Cc path is a resistor, so the inner loop rang at
+       about 12 MHz until the 1 pF from g2 to vdd damped it. Both loop benches now
+       force the margin to 0 where the gain climbs back through 0 dB above the
+       crossover.
+     - Row core_loop_pm at every corner, 61.6 / 67.3 / 54.7 deg (``make
+       record``), and at the crossings, at least 54.8 deg at ff, 1.62 V, 125 C
+       (``doc/runs/crossings.txt``).
    * - R5-19
      - A native NMOS follower as stage 2 needs g2 above what d1 reaches at slow
        and conducts milliamps in power-down.
      - high
-     - Dropped from the plan.
+     - Dropped from the plan. Indirect compensation was taken instead.
      - None needed.
    * - R5-20
      - A start-up pull three times stronger drives vtop to 1.438 V at ff, 1.62 V,
        125 C, unseen by the vref peak because the buffer is not up.
      - medium
      - Not yet. The keeper sized with the pull and a row on vtop's peak (at most
-       1.272 V) come with the faster wake-up.
+       1.272 V) come with the faster wake-up. With both amplifiers compensated
+       indirectly and the pull unchanged, vtop already peaks at 1.2732 V at slow
+       and at 1.3479 V at ff, 1.98 V, 125 C with high passives (vtop in the
+       wakeup bench's record of ``make record`` and ``make crossings``; Design
+       failures, Start-up pull moved into y1).
      - Not covered yet (``signoff/pending``, r5_wakeup).
    * - R5-21
      - Compensation returned to vdd puts 16 pF on g2, which the start-up slews by
        a volt in about 6.8 us.
      - medium
-     - Dropped from the plan.
+     - Dropped from the plan. Indirect compensation keeps Cc off g2, which
+       carries 1.25 pF (1 pF of MIM and xmp5's gate) and wakes in 3.41 / 5.41 /
+       2.90 us at tt / slow / fast.
      - None needed.
+   * - R6-5
+     - After the trim, a 100 mV, 10 ns supply step moved vref by 78 to 88 mV and
+       kept it out of band for 1.0 to 1.42 us, and an en glitch still re-woke the
+       macro to 1.2382 V.
+     - high
+     - The supply step as R5-13 and R8-5. The en glitch as R5-14, which the next
+       step of the design takes up.
+     - Supply step: own rows supply_step_excursion and supply_step_recovery (see
+       R5-13). En glitch: not covered yet (``signoff/pending``, r5_enable).
+   * - R8-5
+     - The supply step's peak at vref (78 / 83 / 74 mV) was mostly the buffer's
+       own, because its PMOS output stage's gate was held to vref through Cc: 20
+       ns after the edge vref was -74.8 mV while vsel was -8.6 mV.
+     - high
+     - Cc returns from out through a 1.4 kOhm resistor into sink_a, the source
+       of the cascode XM8. A longer resistor made the inner loop through XM8 and
+       XM11 oscillate near 14 MHz (9.4 kOhm did at every corner). 0.98 pF from
+       gate2 to vdd damps that loop, and 0.81 pF from ncas to vss holds the
+       cascode bias that the output follows at high frequency.
+     - The supply-step bench prints the buffer alone, fed from an ideal 1.2 V
+       source, beside the macro: 4.3 / 4.5 / 4.2 mV at tt / slow / fast (``make
+       record``), against 80.9 / 86.6 / 75.7 mV on the Miller design
+       (``doc/runs/compensation.txt``). Row buffer_loop_pm, 67.6 / 72.1 / 61.9
+       deg, and at least 61.4 deg at the crossings, at ff, 1.62 V, 125 C
+       (``doc/runs/crossings.txt``).

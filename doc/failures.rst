@@ -128,6 +128,75 @@ Supply rejection at 100 kHz
   capacitor takes about 8,000 um2. It changes the architecture, which needs its
   own review, and it spends the main figure on a stretch row, so it was not kept.
 
+  The fourth attempt is the design as built: both amplifiers compensated
+  indirectly through their NMOS cascodes, with the additions in the three notes
+  below. psrr_100khz reaches 42.6 / 40.7 / 47.4 dB at tt / slow / fast (``make record``)
+  with the wake-up at 3.41 / 5.41 / 2.90 us, so the stretch row is met there. At
+  ff, 1.62 V, 125 C, a corner crossing outside sign-off, it reaches 33.6 dB
+  (``doc/runs/crossings.txt``), which stays on the pending list.
+
+Inner loop rang after indirect compensation
+  With Cc and its 151 kOhm Rz moved from g2 into y1 and nothing else changed, the
+  100 kHz rejection rose from 13.7 to 32.8 dB at tt with 64.7 deg of margin, but a
+  100 mV supply step still moved vtop by 202 mV. Above the zero the Cc path is a
+  resistor, so the inner loop from vtop through Rz, y1 and xmn3 to g2 and xmp5 is
+  two integrators with little damping, and vtop rang at about 12 MHz. A MIM
+  capacitor from g2 to vdd damps it and lets g2 follow the supply: 0.5 pF left
+  vtop's excursion at 99 mV and 1 pF at 68 mV (tt). xmp5 at W 160, L 1 instead of
+  the capacitor gave 102 mV, and 1 pF more on vtop 83 mV. The design keeps 1 pF.
+
+Slow bump after a supply step
+  With g2 following the supply, vtop still rose by about 15 mV some 0.35 us after
+  the edge and came back in band only after 0.7 to 1.0 us. xmp5 at L 1 did not
+  change it, so its output conductance was not the cause. pcas and pbias follow
+  vdd, so d1 and d2 do too, and the charge of the pair's drain capacitance goes
+  into g2 at once but into x2 only through the slow mirror (about 3.6 pF of
+  gate). 2 pF from pcas to vss cut vtop's excursion to 27 mV but stretched its
+  return to 1.04 us, and Cc of 1.8 pF with Rz scaled shrank the bump to 6 mV but
+  slowed the wake-up at slow from 5.5 to 7.0 us. Neither was kept. A capacitor
+  from vdd into y1 draws the same charge back out of g2 through xmn3, and one into
+  y2 does the same on the mirror side. Swept together, 0.15 / 0.25 / 0.35 pF gave
+  29 / 15 / 26 mV at vtop (tt), and unequal pairs were worse. 0.4 and 0.5 pF each
+  rejected more at 250 kHz (-40.8 and -43.4 dB at vtop against -34.9 dB) but
+  overshot by 30 to 63 mV within 100 ns of the edge. The design takes 0.25 pF
+  each.
+
+Bias currents dipped at a supply step
+  The bias mirror's gate pgate carries about 0.43 pF of PMOS gate to vdd and about
+  30 fF to vss, so a 100 mV step left the mirrors' source-gate voltage about
+  7 mV off and dipped ib_amp by several percent. 1 pF from pgate to vdd brought
+  the slow corner's return of vref from 1.08 to 0.98 us before the buffer was
+  changed. It slows the bias current's settling to 1 % from 0.38 to 1.03 us at
+  tt, while the wake-up as a whole shortens by about 0.1 us.
+
+Start-up pull moved into y1
+  Without a Miller capacitor on g2 nothing limits vtop's slew while the start-up
+  pulls g2, and vtop overshoots during the wake-up before the buffer is up. With
+  the error amplifier alone changed it peaked at 1.272 V at fast and 1.345 V at ff,
+  1.98 V, 125 C with high passives, against 1.248 V before. Pulling y1 instead, so that the current returned by Cc opposes the pull,
+  brought the second case to 1.234 V but raised fast to 1.318 V and slowed the
+  wake-up to 3.96 / 6.52 / 3.23 us, so it was not kept. Without the capacitor on
+  g2 vtop peaked at 1.433 / 1.414 / 1.256 V and with 0.5 pF at 1.368 / 1.335 /
+  1.243 V (tt / slow / fast). The design as built, with the buffer changed too,
+  peaks at 1.2407 / 1.2732 / 1.2641 V and at up to 1.3479 V at the crossings,
+  against 1.2515 / 1.2409 / 1.2483 V and at most 1.2728 V before (vtop in the
+  wakeup bench's record). vref never sees these peaks, because the buffer is not
+  up yet. vtop's own peak is left to the start-up's rework.
+
+  The variant figures in this note and the three before it come from copies of
+  the project's loop, supply-step and wake-up decks run in ngspice outside
+  signoff; the figures of the design as built come from signoff runs.
+
+Model check refused with the bias current halved
+  ``make model_bias_halved`` halves the bias current in a copy to show that the
+  model follows the transistors. On the indirectly compensated design the copy's
+  core start-up lets go only once vtop has reached 1.2745 V at tt, past its final
+  value, because nothing on g2 limits vtop's slew while the start-up pulls (see
+  the note before). The model bench then refuses the run
+  (``doc/runs/model_bias_halved.txt``). The design as it is passes the same
+  bench. Not fixed yet: the start-up's release is reworked with the faster
+  wake-up (pending list, r5_wakeup).
+
 Output buffer (fw_buffer)
 -------------------------
 
@@ -164,6 +233,31 @@ Loop bench port order
 Mirror squeezed by the larger sources
   Raising XM3 and XM4 to 1.32 times the tail left XM9 with 12 mV over VDsat at
   fast and 7 mV at ss, 125 C. XM9 and XM10 are now W 6.
+
+Buffer oscillated with its series resistor
+  Cc returned from out into sink_a through the old 9.4 kOhm resistor read 88 to
+  97 deg of margin on the loop bench, but the loop gain came back above 0 dB near
+  30 MHz (up to 6.7 dB) and the buffer oscillated at 13.7 MHz with 0.6 to 0.85 V
+  peak to peak at every corner. The inner loop from out through Cc, sink_a and
+  XM8 to gate2 and XM11 loses about 5 deg for each kOhm in series. Both loop
+  benches now force the margin to 0 where the gain climbs back through 0 dB
+  above the crossover, and the supply-step bench gives failing values for an
+  output that never settles.
+
+Buffer step held by ncas
+  Cc straight into sink_a, with nothing else, rang at tt and oscillated at slow.
+  A capacitor from gate2 to vdd damps the inner loop and lets gate2 follow the
+  supply: 0.98 pF left 64.5 / 68.2 / 59.1 deg and a buffer step of 11.0 / 11.3 /
+  10.5 mV (tt / slow / fast), and 2.06 pF 55.6 / 60.5 / 48.6 deg and 9.8 / 10.7 /
+  8.9 mV. Over a grid of Cc 1.27 to 1.93 pF, Rz 0 to 6 kOhm and 1.59 to 2.60 pF on
+  gate2 the step stayed at 9 to 12 mV, because the output follows ncas at high
+  frequency and the step coupled about 10 mV onto it. 0.29 / 0.58 / 0.98 pF from
+  ncas to vss gave 5.8 / 5.1 / 4.7 mV. With 0.81 pF there, Rz of 0, 1.4 and 3 kOhm
+  and 0.52 to 0.98 pF on gate2 all gave 4.1 to 4.9 mV. Cc of 1.0 pF lost margin at
+  fast (47 to 51 deg), and 1.47 pF slowed the rising slew at slow to 2.1 V/us. The
+  design takes Cc 1.27 pF, Rz 1.4 kOhm, 0.98 pF on gate2 and 0.81 pF on ncas: 67.6
+  / 72.1 / 61.9 deg and 4.3 / 4.5 / 4.2 mV. Those variant figures come from copies
+  of the loop and supply-step decks run in ngspice outside signoff.
 
 Trim selector (fw_trim)
 -----------------------
