@@ -127,14 +127,24 @@ def test_one_window_fails(tmp_path):
         settling.figures(settling.read_record(record))
 
 
+# Each mode of the script, with the figures that a bad record must not print
+MODES = {
+    "wake-up": ([], ["wakeup_us", "vref_peak_v"]),
+    "long-sleep": (["--shift"], ["long_sleep_shift_us"]),
+    "supply-step": (["--step"], ["vref_step_mv"]),
+}
+
+
+@pytest.mark.parametrize("mode", MODES)
 @pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
-def test_bad_record_fails(name):
-    print(f"settling: {name} must make the script fail")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), str(CASES / name)], capture_output=True, text=True)
+def test_bad_record_fails(mode, name):
+    print(f"settling: {name} must make the {mode} script fail")
+    flags, figures_absent = MODES[mode]
+    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), *flags, str(CASES / name)], capture_output=True, text=True)
     assert done.returncode != 0
     assert "settling:" in done.stderr
-    assert "wakeup_us" not in done.stdout
-    assert "vref_peak_v" not in done.stdout
+    for figure in figures_absent:
+        assert figure not in done.stdout
 
 
 def test_long_sleep_shift_and_sign(tmp_path):
@@ -158,15 +168,6 @@ def test_long_sleep_dead_second_wakeup_fails(tmp_path):
     print("settling: a second wake-up flat at 0 V gives a failing shift")
     record = write_record(tmp_path / "long_sleep.dat", [(2e-6, 27e-6, exponential(1.2, 1e-6)), (40e-6, 65e-6, flat(0.0))])
     assert dict(settling.shift(settling.read_record(record)))["long_sleep_shift_us"] == settling.FAILED_US
-
-
-@pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
-def test_bad_long_sleep_record_fails(name):
-    print(f"settling: {name} must make the long-sleep script fail")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), "--shift", str(CASES / name)], capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "settling:" in done.stderr
-    assert "long_sleep_shift_us" not in done.stdout
 
 
 def write_step_record(path, edges, vref, buffer=None, vtop=None, start_level=1.8, stop=30e-6):
@@ -259,12 +260,3 @@ def test_flat_supply_fails(tmp_path):
     record = write_step_record(tmp_path / "supply_step.dat", [], lambda t: 1.2)
     with pytest.raises(settling.RecordError):
         step_figures(record)
-
-
-@pytest.mark.parametrize("name", ["missing_wakeup.dat", "garbled_wakeup.dat", "short_wakeup.dat"])
-def test_bad_step_record_fails(name):
-    print(f"settling: {name} must make the supply-step script fail")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/settling.py"), "--step", str(CASES / name)], capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "settling:" in done.stderr
-    assert "vref_step_mv" not in done.stdout
