@@ -10,7 +10,6 @@ from settling import RecordError, crossings, mean, read_columns, settling_time  
 
 FINAL_SPAN = 2e-6
 BIAS_BAND = 0.01
-LOOP_FROM, LOOP_TO = 0.85, 0.95
 FAILED_US = 1000.0
 
 
@@ -76,7 +75,9 @@ def core_start(record):
         raise RecordError("the start-up never lets go")
     index = next((index for index, time in enumerate(times) if time >= release), len(times) - 1)
     vtop_release = vtop[index]
-    if not 0 < vtop_release < vtop_final:
+
+    # Accept a release anywhere above 0 V, past vtop's final value too, where the loop pulls vtop back down
+    if not 0 < vtop_release < supply:
         raise RecordError(f"vtop is {vtop_release:g} V at the release")
 
     # Time the start-up's pull from 20 to 80 percent of each swing, before the release
@@ -87,17 +88,10 @@ def core_start(record):
     g2_low = first_time(times, g2, supply - 0.8 * (supply - top), False, start)
     if None in (low, high, g2_high, g2_low) or not low < high <= release:
         raise RecordError("vtop or g2 does not slew between en and the release")
-
-    # Time the loop's own slew from 85 to 95 percent of the settled vtop, after the release
-    loop_low = first_time(times, vtop, LOOP_FROM * vtop_final, True, release)
-    loop_high = first_time(times, vtop, LOOP_TO * vtop_final, True, release)
-    if None in (loop_low, loop_high) or vtop_release >= LOOP_FROM * vtop_final:
-        raise RecordError("vtop does not slew from 85 to 95 percent after the release")
     return [("release_us", (release - start) * 1e6),
             ("vtop_release_v", vtop_release),
             ("pull_slew_v_per_us", 0.6 * vtop_release / (high - low) * 1e-6),
             ("g2_pull_slew_v_per_us", 0.6 * (supply - top) / (g2_low - g2_high) * 1e-6),
-            ("vtop_slew_v_per_us", (LOOP_TO - LOOP_FROM) * vtop_final / (loop_high - loop_low) * 1e-6),
             ("vtop_v", vtop_final),
             ("vbg_v", vsel_final),
             ("vtrim_v", vtrim_final),

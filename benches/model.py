@@ -140,8 +140,10 @@ def parameters(bias, core, core_loop, buffer_loop, idd_on, idd_sleep):
     """The model card's values, in SI units, from the block figures."""
     if bias["bias_start_us"] >= blocks.FAILED_US:
         raise RecordError("the bias generator never settles")
-    if core["pull_slew_v_per_us"] <= 0 or not 0 < core["vtop_release_v"] < core["vtop_v"]:
+    if core["pull_slew_v_per_us"] <= 0 or core["vtop_release_v"] <= 0:
         raise RecordError("the core start-up figures give no rise of vtop")
+    if core["vtop_release_v"] / core["pull_slew_v_per_us"] > core["release_us"]:
+        raise RecordError("the start-up's pull would begin before en rises")
     if idd_on <= 0 or idd_sleep < 0:
         raise RecordError(f"supply currents of {idd_on:g} A on and {idd_sleep:g} A asleep")
 
@@ -243,7 +245,7 @@ def extract(corner):
     values = parameters(bias, core, core_loop, buffer_loop, macro["idd_on_ua"] * 1e-6, idd_sleep)
 
     figures.update(bias)
-    figures.update({name: core[name] for name in ("release_us", "vtop_release_v", "pull_slew_v_per_us", "g2_pull_slew_v_per_us", "vtop_slew_v_per_us")})
+    figures.update({name: core[name] for name in ("release_us", "vtop_release_v", "pull_slew_v_per_us", "g2_pull_slew_v_per_us")})
     figures.update({"core_ugf_hz": core_loop[0], "core_pm_deg": core_loop[1],
                     "buffer_ugf_hz": buffer_loop[0], "buffer_pm_deg": buffer_loop[1],
                     "idd_on_ua": macro["idd_on_ua"], "idd_sleep_na": idd_sleep * 1e9})

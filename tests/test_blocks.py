@@ -59,40 +59,39 @@ def test_bias_start_fails_while_the_start_up_injects(tmp_path):
     assert result["bias_start_us"] == blocks.FAILED_US
 
 
-def core_record(path, release=6.9e-6, final=1.235, tau=0.3e-6):
-    """g2 pulled from vdd to 0.86 V, vtop pulled at 2 V/us to 0.8 V, then a first-order approach to final."""
-    def row(t):
-        g2 = VDD if t < 6e-6 else max(0.86, VDD - (VDD - 0.86) * (t - 6e-6) / 0.5e-6)
-        if t < release - 0.4e-6:
-            vtop = 0.0
-        elif t < release:
-            vtop = 2e6 * (t - release + 0.4e-6)
-        else:
-            vtop = final - (final - 0.8) * math.exp(-(t - release) / tau)
-        gate = VDD if t < release else 0.0
-        return [VDD if t >= EDGE else 0.0, vtop, g2, gate, 0.9714 * vtop, 0.9445 * vtop]
-    return write(path, blocks.BENCHES["core_start"][1], row, stop=20e-6)
-
-
-def test_core_start_known_figures(tmp_path):
-    print("blocks: core start-up with known release, pull and loop slews")
-    result = figures("core_start", core_record(tmp_path / "core.dat"))
+def test_core_start_known_figures(core_record):
+    print("blocks: core start-up with known release, pulls and settled core")
+    result = figures("core_start", core_record())
     assert result["release_us"] == pytest.approx(1.9, abs=0.01)
     assert result["vtop_release_v"] == pytest.approx(0.8, abs=0.01)
     assert result["pull_slew_v_per_us"] == pytest.approx(2.0, rel=0.02)
     assert result["g2_pull_slew_v_per_us"] == pytest.approx((VDD - 0.86) / 0.5, rel=0.02)
-    rise = 0.3 * (math.log((1.235 - 0.8) / (0.05 * 1.235)) - math.log((1.235 - 0.8) / (0.15 * 1.235)))
-    assert result["vtop_slew_v_per_us"] == pytest.approx(0.1 * 1.235 / rise, rel=0.02)
     assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
     assert result["vbg_v"] == pytest.approx(0.9714 * 1.235, rel=1e-4)
     assert result["vtrim_v"] == pytest.approx(0.9445 * 1.235, rel=1e-4)
 
 
-def test_core_start_never_released(tmp_path):
-    print("blocks: a start-up that never lets go must fail")
-    path = core_record(tmp_path / "core.dat", release=30e-6)
+# Releases just above 0 V, mid-way, above 85 % of the final 1.235 V, and above it
+@pytest.mark.parametrize("vtop_release", [0.05, 0.8, 1.1, 1.3])
+def test_core_start_any_release(core_record, vtop_release):
+    print(f"blocks: core start-up released at vtop = {vtop_release} V")
+    result = figures("core_start", core_record(vtop_release=vtop_release))
+    assert result["release_us"] == pytest.approx(1.9, abs=0.01)
+    assert result["vtop_release_v"] == pytest.approx(vtop_release, abs=0.01)
+    assert result["pull_slew_v_per_us"] == pytest.approx(2.0, rel=0.02)
+    assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
+
+
+def test_core_start_released_before_vtop_moves(core_record):
+    print("blocks: a start-up that lets go with vtop still at 0 V must fail")
     with pytest.raises(RecordError):
-        blocks.figures("core_start", path)
+        blocks.figures("core_start", core_record(vtop_release=0.0))
+
+
+def test_core_start_never_released(core_record):
+    print("blocks: a start-up that never lets go must fail")
+    with pytest.raises(RecordError):
+        blocks.figures("core_start", core_record(release=30e-6))
 
 
 @pytest.mark.parametrize("bench", sorted(blocks.BENCHES))

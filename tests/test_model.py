@@ -108,10 +108,48 @@ def test_parameters_refuse_a_dead_start():
         model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
 
 
-def run_model(folder, code=32):
+CORE = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2005,
+        "vtrim_v": 1.166}
+
+
+@pytest.mark.parametrize("vtop_release", [0.05, 1.1, 1.3])
+def test_parameters_follow_any_release(vtop_release):
+    print(f"model: a release at vtop = {vtop_release} V goes onto the card as it is")
+    values = model.parameters({"bias_start_us": 0.4}, dict(CORE, vtop_release_v=vtop_release), (4e5, 64), (5e6, 69),
+                              60e-6, 3e-9)
+    assert values["vtop_release"] == pytest.approx(vtop_release)
+    assert values["release_time"] == pytest.approx(2.3e-6)
+    assert values["vtop_final"] == pytest.approx(1.235)
+    assert values["release_time"] - values["vtop_release"] / values["pull_slew"] > 0
+
+
+def test_parameters_refuse_an_unphysical_pull():
+    print("model: no rise of vtop, or a pull that would begin before en, gives no model")
+    bias = {"bias_start_us": 0.4}
+    for core in (dict(CORE, vtop_release_v=0.0), dict(CORE, pull_slew_v_per_us=0.0), dict(CORE, pull_slew_v_per_us=0.3)):
+        with pytest.raises(RecordError):
+            model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+
+
+def test_record_released_above_final_gives_a_card(core_record, tmp_path):
+    print("model: a core record released above its final value gives a card that pulls past vtop_final")
+    core = dict(model.blocks.figures("core_start", core_record(vtop_release=1.3)))
+    values = model.parameters({"bias_start_us": 0.4}, dict(core, vbg_v=(core["vtop_v"] + core["vtrim_v"]) / 2),
+                              (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+    assert values["vtop_release"] == pytest.approx(1.3, abs=0.01)
+    assert values["vtop_release"] > values["vtop_final"]
+
+    # Refuse a garbled record on the same path
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(core_record(vtop_release=1.3).read_text().replace("e-06", "e-0x", 5))
+    with pytest.raises(RecordError):
+        model.blocks.figures("core_start", garbled)
+
+
+def run_model(folder, code=32, vtop_release=0.5):
     """The model's wake-up deck with a test card, the trim pins driven to code; returns the settling figures."""
     assert OSDI.exists(), "the compiled model is missing: run make model"
-    card = model.model_card({"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": 0.5, "pull_slew": 2e6,
+    card = model.model_card({"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": vtop_release, "pull_slew": 2e6,
                              "vtop_final": 1.25, "vtrim_final": 1.15, "core_ugf": 1e6, "core_pm": 89.99,
                              "buffer_ugf": 100e6, "buffer_pm": 89.99, "idd_on": 50e-6, "idd_sleep": 2e-9})
     (folder / "model_parameters.spice").write_text(f".param vdd={VDD}\n" + card)
@@ -157,4 +195,13 @@ def test_model_settles_as_its_equations(tmp_path):
     expected = 2.0 + math.log(0.75 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
     assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
     assert result["idd_on_ua"] == pytest.approx(50.0, rel=0.01)
+    assert result["vref_v"] == pytest.approx(1.2, rel=1e-4)
+
+
+def test_model_pulls_back_from_a_release_above_final(tmp_path):
+    print("model: released 0.25 V above vtop_final, the core loop pulls vtop back down as one time constant")
+    result = run_model(tmp_path, vtop_release=1.5)
+    expected = 2.0 + math.log(0.25 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
+    assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
+    assert result["vref_peak_v"] == pytest.approx(1.2 * 1.5 / 1.25, rel=0.02)
     assert result["vref_v"] == pytest.approx(1.2, rel=1e-4)
