@@ -6,8 +6,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives
-CROSSING_BENCHES := wakeup sleep drift psrr supply_step core_loop buffer_loop ramp_fast ramp_slow trim
+CROSSINGS := fast_low_supply slow_hot slow_low_passives fast_high_passives sf_typical fs_typical sf_slow fs_fast
+CROSSING_BENCHES := wakeup sleep drift psrr supply_step core_loop buffer_loop ramp_fast ramp_slow trim core_start model
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
@@ -73,8 +73,8 @@ mismatch300: all
 	mkdir -p doc/runs
 	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
 
-# Run every crossing corner in turn, keeping misses in the record
-crossings:
+# Run every crossing and skewed corner in turn, keeping misses in the record
+crossings: gds model
 	mkdir -p doc/runs
 	{ echo "Corner crossings recorded by make crossings: signoff sim design/crossings.toml at each crossing corner"; \
 	  echo "signoff sim judges every row at every corner it runs: supply_current binds at tt alone, and psrr_100khz and drift_typ are stretch rows"; \
