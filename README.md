@@ -177,10 +177,10 @@ Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
 `doc/plots/`, `make record` renews the sign-off records in `doc/runs/`, `make plots`
 the datasheet's wake-up, drift, rejection and supply-step curves, `make duty`, `make noise` and
 `make en_levels` the characterisation of `design/characterise.toml`,
-`make model_bias_halved` the model check with the bias current halved (which the
-model bench refuses today, see the datasheet's Behavioural model),
+`make model_bias_halved` the model check with the bias current halved (where the
+model misses the transistors today, see the pending list),
 `make mismatch300` the 300-sample mismatch record, `make crossings` the corner
-crossings of `design/crossings.toml`, and `make drawings` the comparison of the
+crossings and the sf and fs corners of `design/crossings.toml`, and `make drawings` the comparison of the
 redrawn core with the first drawing, and `make compensation` the comparison of the
 indirect compensation with the Miller design before it. All of these run outside CI, and every file in
 `doc/runs/` and `doc/plots/` is written by one of them.
