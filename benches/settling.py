@@ -147,6 +147,10 @@ def figures(record):
     result += [("vref_v", value) for value in ends]
     result.append(("idd_on_ua", current * 1e6))
     result += [("vref_peak_long_v", peaks[0]), ("vref_peak_short_v", peaks[1]), ("vref_peak_v", max(peaks))]
+
+    # Take the core's own peak too, which the buffer hides while it is still coming up
+    if "v(xdut.vtop)" in record:
+        result.append(("vtop_peak_v", max(peak(times, record["v(xdut.vtop)"], start, end) for start, end in spans)))
     return result
 
 

@@ -197,6 +197,65 @@ Model check refused with the bias current halved
   bench. Not fixed yet: the start-up's release is reworked with the faster
   wake-up (pending list, r5_wakeup).
 
+pbias boost that never let go
+  The first pbias boost tripped on a replica of two diode units (W 10, L 16)
+  against a detector load of W 0.5, L 20, with no latch. At slow the load drew
+  more than the replica could carry near pbias's level, the boost stopped and
+  started again as pbias moved, and pbias settled 100 mV low in a relaxation
+  oscillation, so the wake-up never settled. A shorter replica (W 5, L 4)
+  against a load of L 40, with a latch so that the boost fires once each
+  wake-up, took the wake-up from 5.41 to 4.40 / 2.70 / 2.41 us at slow / tt /
+  fast. A replica of L 8 trips a little later and brought sf, 1.62 V, -40 C from
+  4.75 to 4.14 us with the other corners unchanged; L 2, and W 10 or 20 at L 4,
+  gained nothing.
+
+vtop overshot after a stronger pull
+  With the start-up pulling g2 straight down, xmp5 (W 80) ramps vtop at several
+  volts a microsecond as soon as g2 passes its working level, faster than the
+  sense can let go, because the indirect compensation leaves no capacitor from
+  vtop to g2. A pull mirrored from a diode on ib_su, so that it would fade as
+  vtop rose, drove vtop to 1.597 V. The start-up now pulls g2 through a
+  diode-connected replica of xmp5 (W 24, three tenths of it), so that g2 stops at
+  the level where xmp5 sources a bounded multiple of the pull. Replicas of W 8 and
+  16 with the old L 20 limit were slow (4.60 and 4.88 us at slow); with a limit of
+  L 6, W 4, 8 and 16 overshot to 1.561, 1.471 and 1.301 V (slow, slow, tt). W 24
+  with L 6 held vtop to 1.261 V at tt, slow and fast.
+
+Start-up engaged twice
+  After the release at 0.8 to 1.0 V the pair's gates, charged through the sense
+  taps, still lag vtop, so the amplifier cannot hold it. The current that Cc had
+  carried while vtop rose moves back into xmn3 and g2 rises by 60 to 90 mV, vtop
+  sags by up to 0.3 V, and the start-up engages again before the loop takes
+  over. A sense of L 60 let go at 1.07 V at slow and engaged once (4.03 us), but
+  that is outside the 0.7 to 1.0 V the start-up must keep at every corner. The
+  second engagement remains at slow and tt, and costs about 0.3 us.
+
+Tail charged from vtop
+  A follower switched on with the start-up held the tail a threshold below vtop.
+  The tail then sat above what the lagging pair gates needed, the pair stayed
+  off longer, and the wake-up grew to 4.58 us at slow while vref peaked at
+  1.330 V at fast. An ideal source holding the tail at 0.35 V while the start-up
+  ran gave 4.89 us at slow. The slow part after the release is the pair's gates
+  charging through the sense taps, not the tail, so no tail charge is in the
+  design.
+
+Release window over the corners
+  With the replica pull the sense of two W 0.5, L 17 devices let go at 0.70 V at
+  sf, 1.62 V, -40 C and 1.002 V at fs, 1.98 V, 125 C, low passives. W 1 narrowed
+  the spread to 0.79 to 0.99 V but slowed slow to 4.15 us. The design takes W
+  0.7 (0.77 to 0.98 V in the core_start bench at the corners and crossings).
+
+Other attempts at the wake-up at slow
+  Moving the trim switches' wells from vdd to vtop changed nothing (3.90 us at
+  slow) and raised the vref peak at fast to 1.2385 V. Taking out the 1 pF on
+  the bias mirror's gate slowed slow to 4.47 us. Without the 0.35 pF on vsel the
+  wake-up was 0.15 us shorter, but the capacitor holds the buffer's kick (Trim
+  selector) and stays.
+
+  The variant figures in this note and the five before it come from copies of
+  the wakeup and core_start decks run in ngspice outside signoff; the figures of
+  the design as built come from signoff runs.
+
 Output buffer (fw_buffer)
 -------------------------
 
@@ -371,5 +430,6 @@ Slope after the release taken as a slew limit
   vtop's slope from 85 to 95 % of its final value after the start-up lets go
   (0.39 V/us at tt) was tried as a slew limit on the core loop. It made the model
   11 to 12 % slow at every corner, because in that range the slope is what the
-  linear loop gives for the error it sees, not a limit. The core bench still
-  prints the slope, and the model does not use it.
+  linear loop gives for the error it sees, not a limit. The core bench no
+  longer prints the slope, because its window does not exist when the start-up
+  lets go late.

@@ -16,6 +16,18 @@ xmpd2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10
 xmpd3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode unit, gm/ID 6.33 at 0.962 uA, W 5 keeps xmnp saturated at slow
 xmpd4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode unit, gm/ID 6.33 at 0.962 uA, W 5 keeps xmnp saturated at slow
 
+* pbias boost
+* Pull pbias down hard from vdd after en rises, until a replica of the diode units carries the detector's
+* current, then let the diode leg set its last few tens of mV.
+xmbr boost_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica, about two diode units at pbias's level, 40 um2 of gate
+xmbl boost_sense en boost_load vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; detector load, trips the replica well before pbias settles
+xmbl2 boost_load en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; second half of the load, L 40 in all
+xmbk boost_sense boost_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; latch, the boost fires once a wake-up
+xmbip boost_gate boost_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, boost on while the replica is off
+xmbin boost_gate boost_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter
+xmbs pbias boost_gate boost_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost switch
+xmbe boost_mid en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; boost current limit, off in power-down
+
 * NMOS cascode bias
 xmpn ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit source, 1 uA into the cascode bias
 xrn ncas nd vss sky130_fd_pr__res_high_po_0p35 l=300 ; 280 kOhm sets VDS of the bottom mirror near 0.33 V
@@ -85,6 +97,7 @@ xmcd1 d1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xmcd2 d2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp d2 to vss
 xmct tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp tail to vss
 xmcy1 y1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp y1 to vss
+xmcbs boost_sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp the boost detector to vss
 xmcy2 y2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp y2 to vss
 
 * wire loads
@@ -96,5 +109,9 @@ cw_x2 x2 vss 3f ; estimated wire load
 cw_y1 y1 vss 2f ; estimated wire load
 cw_y2 y2 vss 2f ; estimated wire load
 cw_gz gz vss 3f ; estimated wire load
+cw_boost_sense boost_sense vss 2f ; estimated wire load
+cw_boost_gate boost_gate vss 2f ; estimated wire load
+cw_boost_mid boost_mid vss 1f ; estimated wire load
+cw_boost_load boost_load vss 1f ; estimated wire load
 
 .ends fw_erramp

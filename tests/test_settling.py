@@ -15,9 +15,12 @@ VDD = 1.8
 STEP = 5e-9
 
 
-def write_record(path, windows, supply=100e-6, asleep=None):
-    """A record with en high in each (start, end, response) window; response(t since start) is vref, asleep(t) while en is low."""
-    lines = [" ".join(settling.COLUMNS)]
+def write_record(path, windows, supply=100e-6, asleep=None, vtop=None):
+    """A record with en high in each (start, end, response) window; response(t since start) is vref, asleep(t) while en is low.
+
+    With vtop(t), the record carries the core's output as a fifth column.
+    """
+    lines = [" ".join(settling.COLUMNS + (["v(xdut.vtop)"] if vtop else []))]
     stop = windows[-1][1] + 1e-6
     time = 0.0
     while time <= stop:
@@ -25,7 +28,8 @@ def write_record(path, windows, supply=100e-6, asleep=None):
         for start, end, response in windows:
             if start <= time < end:
                 enable, vref = VDD, response(time - start)
-        lines.append(f"{time:.9e} {enable:.6e} {vref:.9e} {-supply:.6e}")
+        line = f"{time:.9e} {enable:.6e} {vref:.9e} {-supply:.6e}"
+        lines.append(line + (f" {vtop(time):.9e}" if vtop else ""))
         time += STEP
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -118,6 +122,25 @@ def test_peak_ignores_sleep(tmp_path):
     record = write_record(tmp_path / "wakeup.dat", [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))],
                           asleep=lambda t: 1.5 if 10e-6 < t < 19e-6 or 45.2e-6 < t < 46.8e-6 else 0.0)
     assert figures(record)["vref_peak_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_vtop_peak_inside_windows(tmp_path):
+    print("settling: vtop peaks at 1.26 V in the second window, and 1.5 V while asleep is ignored")
+    def vtop(time):
+        if 20e-6 <= time < 45e-6:
+            return overshoot(1.235, 1.24)(time - 20e-6)
+        if 47e-6 <= time < 72e-6:
+            return overshoot(1.235, 1.26)(time - 47e-6)
+        return 1.5 if 10e-6 < time < 19e-6 else 0.0
+    windows = [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))]
+    result = figures(write_record(tmp_path / "wakeup.dat", windows, vtop=vtop))
+    assert result["vtop_peak_v"] == pytest.approx(1.26, abs=1e-4)
+
+
+def test_no_vtop_peak_without_its_column(tmp_path):
+    print("settling: a record without vtop gives no vtop peak")
+    windows = [(20e-6, 45e-6, exponential(1.2, 1e-6)), (47e-6, 72e-6, exponential(1.2, 1e-6))]
+    assert "vtop_peak_v" not in figures(write_record(tmp_path / "wakeup.dat", windows))
 
 
 def test_one_window_fails(tmp_path):
