@@ -11,7 +11,7 @@ CROSSING_BENCHES := wakeup sleep drift psrr supply_step core_loop buffer_loop ra
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty drawings compensation clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 wakeup_mismatch crossings model_bias_halved noise en_levels duty drawings compensation clean
 
 all: sizing gds model
 
@@ -72,6 +72,17 @@ record: all
 mismatch300: all
 	mkdir -p doc/runs
 	$(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml mismatch --corner tt --samples 300 --out build/signoff/mismatch300 | tee doc/runs/mismatch_300.txt
+
+# Record the wake-up over 20 mismatch samples at slow, at fast and at ff, 1.62 V, 125 C
+wakeup_mismatch: gds model
+	mkdir -p doc/runs
+	{ echo "Wake-up over 20 mismatch samples, recorded by make wakeup_mismatch: signoff sim ... wakeup --samples 20"; \
+	  echo "signoff sim judges every row at every corner it runs: supply_current binds at tt alone"; \
+	  status=0; \
+	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml wakeup --corner slow,fast --samples 20 --out build/wakeup_mismatch/corners || status=1; \
+	  echo; \
+	  $(SIGNOFF) sim -j $(JOBS) design/crossings.toml wakeup --corner fast_low_supply --samples 20 --out build/wakeup_mismatch/crossing || status=1; \
+	  exit $$status; } | tee doc/runs/wakeup_mismatch.txt
 
 # Run every crossing and skewed corner in turn, keeping misses in the record
 crossings: gds model

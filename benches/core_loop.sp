@@ -18,7 +18,7 @@ renable en_source en 1k
 
 * macro cells, loop cut at vtop
 xbias vdd vss en enb ib_amp ib_buf ib_su fw_bias
-xstartup vdd vss en enb ib_su vtop g2 fw_startup
+xstartup vdd vss en enb ib_su vtop g2 d2 fw_startup
 xerramp vdd vss en enb ib_amp d1 d2 tail g2 vtop_amp fw_erramp
 xcore vtop vtrim d1 d2 tail vss fw_core
 xtrim vdd vss enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim

@@ -16,7 +16,7 @@ renable en_source en 1k
 
 * bias, start-up, error amplifier, core and trim selector
 xbias vdd 0 en enb ib_amp ib_buf ib_su fw_bias
-xstartup vdd 0 en enb ib_su vtop g2 fw_startup
+xstartup vdd 0 en enb ib_su vtop g2 d2 fw_startup
 xerramp vdd 0 en enb ib_amp d1 d2 tail g2 vtop fw_erramp
 xcore vtop vtrim d1 d2 tail 0 fw_core
 xtrim vdd 0 enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim

@@ -99,11 +99,13 @@ DESIGN = {
         "xmss": Fixed("nfet_01v8", 1, 0.5, "switch, closes the replica onto g2 while the start-up runs"),
         "xmsr": Fixed("pfet_01v8", 24, 0.5, "replica, three tenths of xmp5"),
         "xmsg": Fixed("nfet_01v8", 0.42, 0.5, "switch, small gate keeps the release fast"),
+        "xmsd": Fixed("nfet_01v8", 1, 0.5, "interlock, no pull until d2 is up"),
         "xmse": Fixed("nfet_01v8", 0.5, 6, "current limit of the pull"),
         "xmsc": Fixed("nfet_01v8", 1, 0.5, "clamp start-up gate to vss"),
         "xmcs1": Fixed("nfet_01v8", 0.42, 0.5, "clamp s1 to vss"),
         "xmcsn": Fixed("nfet_01v8", 0.42, 0.5, "clamp sn to vss"),
         "xmcr": Fixed("nfet_01v8", 0.42, 0.5, "clamp rep to vss"),
+        "xmcsd": Fixed("nfet_01v8", 0.42, 0.5, "clamp sd to vss"),
     },
     "fw_erramp": {
         "xmnb": Point("nfet_01v8", 2, 20.08, 2.01e-06),

@@ -12,7 +12,7 @@
 xbias vdd vss en enb ib_amp ib_buf ib_su fw_bias
 
 * bandgap loop
-xstartup vdd vss en enb ib_su vtop g2 fw_startup
+xstartup vdd vss en enb ib_su vtop g2 d2 fw_startup
 xerramp vdd vss en enb ib_amp d1 d2 tail g2 vtop fw_erramp
 xcore vtop vtrim d1 d2 tail vss fw_core
 
