@@ -10,6 +10,7 @@ from settling import RecordError, crossings, mean, read_columns, settling_time  
 
 FINAL_SPAN = 2e-6
 BIAS_BAND = 0.01
+SETTLE_BANDS = ((0.01, "vsel_settle_1pct_us"), (0.001, "vsel_settle_us"))
 FAILED_US = 1000.0
 
 
@@ -59,8 +60,18 @@ def first_time(times, values, level, rising, after):
     return found[0] if found else None
 
 
+def tap_settling(times, vsel, start, end, final):
+    """Time from en until vsel stays within each band of its final value, failed if it settles only inside the final span."""
+    result = []
+    for band, name in SETTLE_BANDS:
+        settled = settling_time(times, vsel, start, end, final, band)
+        good = settled is not None and start + settled < end - FINAL_SPAN
+        result.append((name, settled * 1e6 if good else FAILED_US))
+    return result
+
+
 def core_start(record):
-    """Release of the core start-up after en rises, the slews it drives, and the settled core."""
+    """Release of the core start-up after en rises, the slews it drives, the settled core, and the selected tap's settling."""
     times, vtop, g2, gate = record["time"], record["v(vtop)"], record["v(g2)"], record["v(ib_su)"]
     start, end = enable_edge(record), times[-1]
     vtop_final = mean(times, vtop, end - FINAL_SPAN, end)
@@ -95,7 +106,8 @@ def core_start(record):
             ("vtop_v", vtop_final),
             ("vbg_v", vsel_final),
             ("vtrim_v", vtrim_final),
-            ("g2_v", g2_final)]
+            ("g2_v", g2_final),
+            *tap_settling(times, record["v(vsel)"], start, end, vsel_final)]
 
 
 BENCHES = {

@@ -69,6 +69,8 @@ def test_core_start_known_figures(core_record):
     assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
     assert result["vbg_v"] == pytest.approx(0.9714 * 1.235, rel=1e-4)
     assert result["vtrim_v"] == pytest.approx(0.9445 * 1.235, rel=1e-4)
+    assert result["vsel_settle_1pct_us"] == pytest.approx(1.9 + 0.3 * math.log(0.435 / (0.01 * 1.235)), abs=0.01)
+    assert result["vsel_settle_us"] == pytest.approx(1.9 + 0.3 * math.log(0.435 / (0.001 * 1.235)), abs=0.01)
 
 
 # Releases just above 0 V, mid-way, above 85 % of the final 1.235 V, and above it
@@ -80,6 +82,25 @@ def test_core_start_any_release(core_record, vtop_release):
     assert result["vtop_release_v"] == pytest.approx(vtop_release, abs=0.01)
     assert result["pull_slew_v_per_us"] == pytest.approx(2.0, rel=0.02)
     assert result["vtop_v"] == pytest.approx(1.235, rel=1e-4)
+
+
+@pytest.mark.parametrize("vtop_release", [0.8, 1.3])
+def test_core_start_tap_settling_from_either_side(core_record, vtop_release):
+    print(f"blocks: the selected tap settles from a release at vtop = {vtop_release} V as one time constant")
+    result = figures("core_start", core_record(vtop_release=vtop_release, tau=0.5e-6))
+    distance = abs(vtop_release - 1.235) / 1.235
+    assert result["vsel_settle_1pct_us"] == pytest.approx(1.9 + 0.5 * math.log(distance / 0.01), abs=0.01)
+    assert result["vsel_settle_us"] == pytest.approx(1.9 + 0.5 * math.log(distance / 0.001), abs=0.01)
+
+
+def test_core_start_tap_still_moving_at_the_end(core_record):
+    print("blocks: a tap that reaches 0.1 % only inside the final span, or never, gets the failed time")
+    late = figures("core_start", core_record(tau=2.5e-6))
+    assert 5 < late["vsel_settle_1pct_us"] < 13
+    assert late["vsel_settle_us"] == blocks.FAILED_US
+    never = figures("core_start", core_record(tau=10e-6))
+    assert never["vsel_settle_1pct_us"] == blocks.FAILED_US
+    assert never["vsel_settle_us"] == blocks.FAILED_US
 
 
 def test_core_start_released_before_vtop_moves(core_record):
