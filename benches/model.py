@@ -136,7 +136,20 @@ def sleep_current(record):
     return -settling.mean(record["time"], record["i(vsup)"], start - SLEEP_SPAN - SLEEP_GUARD, start - SLEEP_GUARD)
 
 
-def parameters(bias, core, core_loop, buffer_loop, idd_on, idd_sleep):
+def core_tau(core):
+    """Time constant of a first-order approach from vtop at the release that meets the settling band
+    when the selected tap does in the core_start bench."""
+    if core["vsel_settle_us"] >= blocks.FAILED_US:
+        raise RecordError("the selected tap never settles in the core_start bench")
+    if core["vsel_settle_us"] <= core["release_us"]:
+        raise RecordError(f"the selected tap settles at {core['vsel_settle_us']:g} us, before the release")
+    distance = abs(core["vtop_release_v"] - core["vtop_v"]) / (settling.BAND * core["vtop_v"])
+    if distance <= 1:
+        raise RecordError(f"vtop is within the settling band at the release ({core['vtop_release_v']:g} V)")
+    return (core["vsel_settle_us"] - core["release_us"]) * 1e-6 / math.log(distance)
+
+
+def parameters(bias, core, buffer_loop, idd_on, idd_sleep):
     """The model card's values, in SI units, from the block figures."""
     if bias["bias_start_us"] >= blocks.FAILED_US:
         raise RecordError("the bias generator never settles")
@@ -158,8 +171,7 @@ def parameters(bias, core, core_loop, buffer_loop, idd_on, idd_sleep):
         "pull_slew": core["pull_slew_v_per_us"] * 1e6,
         "vtop_final": core["vtop_v"],
         "vtrim_final": core["vtrim_v"],
-        "core_ugf": core_loop[0],
-        "core_pm": core_loop[1],
+        "core_tau": core_tau(core),
         "buffer_ugf": buffer_loop[0],
         "buffer_pm": buffer_loop[1],
         "idd_on": idd_on,
@@ -233,20 +245,20 @@ def extract(corner):
     bias = dict(blocks.figures("bias_start", folder / "bias_start.dat"))
     folder, _ = corner.simulate("core_start", body(BENCHES / "core_start.sp"))
     core = dict(blocks.figures("core_start", folder / "core_start.dat"))
-    _, printed_core = corner.simulate("core_loop", body(BENCHES / "core_loop.sp"))
     _, printed_buffer = corner.simulate("buffer_loop", body(BENCHES / "buffer_loop.sp"))
-    core_loop, buffer_loop = loop_figures(printed_core, "core_loop"), loop_figures(printed_buffer, "buffer_loop")
+    buffer_loop = loop_figures(printed_buffer, "buffer_loop")
 
     # Wake the macro as the wakeup bench does, for its wake-up time and its currents
     folder, _ = corner.simulate("macro_wakeup", body(BENCHES / "wakeup.sp"))
     record = settling.read_record(folder / "wakeup.dat")
     macro = dict(settling.figures(record))
     idd_sleep = sleep_current(record)
-    values = parameters(bias, core, core_loop, buffer_loop, macro["idd_on_ua"] * 1e-6, idd_sleep)
+    values = parameters(bias, core, buffer_loop, macro["idd_on_ua"] * 1e-6, idd_sleep)
 
     figures.update(bias)
-    figures.update({name: core[name] for name in ("release_us", "vtop_release_v", "pull_slew_v_per_us", "g2_pull_slew_v_per_us")})
-    figures.update({"core_ugf_hz": core_loop[0], "core_pm_deg": core_loop[1],
+    figures.update({name: core[name] for name in ("release_us", "vtop_release_v", "pull_slew_v_per_us", "g2_pull_slew_v_per_us",
+                                                  "vsel_settle_1pct_us", "vsel_settle_us")})
+    figures.update({"core_tau_us": values["core_tau"] * 1e6,
                     "buffer_ugf_hz": buffer_loop[0], "buffer_pm_deg": buffer_loop[1],
                     "idd_on_ua": macro["idd_on_ua"], "idd_sleep_na": idd_sleep * 1e9})
     return values, figures, macro["wakeup_us"]

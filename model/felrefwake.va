@@ -9,7 +9,6 @@ module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
     // Internal states, each a node whose voltage obeys ddt(V) = rate. The on-time is kept in
     // microseconds so that every state sits near a volt.
     electrical on_time, vtop, vbuffer;
-    electrical core_lag1, core_lag2, core_lag3, core_lag4;
     electrical buffer_lag1, buffer_lag2, buffer_lag3, buffer_lag4;
 
     // logic inputs and power-down clamps
@@ -27,9 +26,10 @@ module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
     parameter real vtop_final = 1.235 from (0:inf);
     parameter real vtrim_final = 1.166 from (0:inf);
 
-    // closed loops, from their loop gain
-    parameter real core_ugf = 450e3 from (0:inf);
-    parameter real core_pm = 64 from (0:90);
+    // core after the release, as seen at the selected tap
+    parameter real core_tau = 0.3e-6 from (0:inf);
+
+    // buffer loop, from its loop gain
     parameter real buffer_ugf = 5e6 from (0:inf);
     parameter real buffer_pm = 69 from (0:90);
     parameter real output_ohms = 1 from (0:inf);
@@ -39,7 +39,7 @@ module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
     parameter real idd_sleep = 3e-9 from [0:inf);
 
     real state_farads, step_time, awake, time_on, bias, onset, pulling, released;
-    real core_gain, core_lag, buffer_gain, buffer_lag, code, tap, vsel, drive, source, sink;
+    real buffer_gain, buffer_lag, code, tap, vsel, drive, source, sink;
 
     analog function real logic;
         input level, supply, width;
@@ -68,21 +68,11 @@ module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
         released = 0.5 * (1 + tanh((time_on - release_time) / step_time));
         pulling = 0.5 * (1 + tanh((time_on - onset) / step_time)) * (1 - released);
 
-        // core loop, an integrator whose excess phase at crossover is a delay, built from four lags
-        // The loop gain falls at 20 dB a decade up to 1 MHz while its phase falls in proportion
-        // to frequency, so a delay fits it where a second pole does not.
-        core_gain = 2 * `M_PI * core_ugf;
-        core_lag = (90 - core_pm) / (360 * core_ugf) / 4;
-        I(core_lag1) <+ state_farads * ddt(V(core_lag1));
-        I(core_lag1) <+ -state_farads * (released * (vtop_final - V(vtop)) - V(core_lag1)) / core_lag;
-        I(core_lag2) <+ state_farads * ddt(V(core_lag2));
-        I(core_lag2) <+ -state_farads * (V(core_lag1) - V(core_lag2)) / core_lag;
-        I(core_lag3) <+ state_farads * ddt(V(core_lag3));
-        I(core_lag3) <+ -state_farads * (V(core_lag2) - V(core_lag3)) / core_lag;
-        I(core_lag4) <+ state_farads * ddt(V(core_lag4));
-        I(core_lag4) <+ -state_farads * (V(core_lag3) - V(core_lag4)) / core_lag;
+        // core approaching its final value after the release
+        // One time constant from the core_start bench stands for the loop, the sense taps and the
+        // trim tree together, so that the selected tap settles when the block's own does.
         I(vtop) <+ state_farads * ddt(V(vtop));
-        I(vtop) <+ -state_farads * (awake * (pulling * pull_slew + released * core_gain * V(core_lag4))
+        I(vtop) <+ -state_farads * (awake * (pulling * pull_slew + released * (vtop_final - V(vtop)) / core_tau)
                                     - (1 - awake) * V(vtop) / clamp_time);
 
         // trim code, each pin a logic level at half the supply
@@ -94,7 +84,7 @@ module felrefwake(vdd, vss, en, trim5, trim4, trim3, trim2, trim1, trim0, vref);
         tap = (vtrim_final + code / 64 * (vtop_final - vtrim_final)) / vtop_final;
         vsel = V(vtop) * tap;
 
-        // buffer in unity gain, the same loop form, running once its bias is up
+        // buffer in unity gain, an integrator with its excess phase as a delay of four lags, once its bias is up
         buffer_gain = 2 * `M_PI * buffer_ugf;
         buffer_lag = (90 - buffer_pm) / (360 * buffer_ugf) / 4;
         I(buffer_lag1) <+ state_farads * ddt(V(buffer_lag1));

@@ -18,21 +18,21 @@ VDD = 1.8
 
 def test_printed_values():
     print("model: values printed by a loop bench, and a garbled one")
-    log = "loop regulates\nugf_hz = 4.38341e+05\nphase_margin_deg = 64.2\nvref_v = nan\n"
+    log = "loop regulates\nugf_hz = 4.46361e+06\nphase_margin_deg = 67.6\nvref_v = nan\n"
     values = model.printed(log)
-    assert model.loop_figures(values, "core_loop") == (pytest.approx(438341), pytest.approx(64.2))
+    assert model.loop_figures(values, "buffer_loop") == (pytest.approx(4463610), pytest.approx(67.6))
     assert "vref_v" not in values
     with pytest.raises(RecordError):
-        model.loop_figures(model.printed("ugf_hz = 4e5\nphase_margin_deg = garbled\n"), "core_loop")
+        model.loop_figures(model.printed("ugf_hz = 4e6\nphase_margin_deg = garbled\n"), "buffer_loop")
     with pytest.raises(RecordError):
-        model.loop_figures({"ugf_hz": 4e5, "phase_margin_deg": 0.0}, "core_loop")
+        model.loop_figures({"ugf_hz": 4e6, "phase_margin_deg": 0.0}, "buffer_loop")
 
 
 def test_failed_runs_are_seen():
     print("model: error lines in an ngspice log")
     assert model.failures("Error: unknown subckt: xdut\n")
     assert model.failures("doAnalyses: TRAN:  Timestep too small\n")
-    assert not model.failures("No. of Data Rows : 3657\nugf_hz = 4e5\n")
+    assert not model.failures("No. of Data Rows : 3657\nugf_hz = 4e6\n")
 
 
 def test_error_against_the_transistors():
@@ -100,23 +100,23 @@ def test_model_stimulus_matches_the_wakeup_bench():
     assert len(stimulus("wakeup.sp")) == 8
 
 
+CORE = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2005,
+        "vtrim_v": 1.166, "vsel_settle_us": 4.0}
+
+
 def test_parameters_refuse_a_dead_start():
     print("model: a bias that never settles gives no model")
     bias = {"bias_start_us": model.blocks.FAILED_US}
-    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2, "vtrim_v": 1.166}
+    core = dict(CORE, vbg_v=1.2)
     with pytest.raises(RecordError):
-        model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
-
-
-CORE = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vbg_v": 1.2005,
-        "vtrim_v": 1.166}
+        model.parameters(bias, core, (5e6, 69), 60e-6, 3e-9)
 
 
 @pytest.mark.parametrize("vtop_release", [0.05, 1.1, 1.3])
 def test_parameters_follow_any_release(vtop_release):
     print(f"model: a release at vtop = {vtop_release} V goes onto the card as it is")
-    values = model.parameters({"bias_start_us": 0.4}, dict(CORE, vtop_release_v=vtop_release), (4e5, 64), (5e6, 69),
-                              60e-6, 3e-9)
+    values = model.parameters({"bias_start_us": 0.4}, dict(CORE, vtop_release_v=vtop_release), (5e6, 69), 60e-6,
+                              3e-9)
     assert values["vtop_release"] == pytest.approx(vtop_release)
     assert values["release_time"] == pytest.approx(2.3e-6)
     assert values["vtop_final"] == pytest.approx(1.235)
@@ -128,14 +128,14 @@ def test_parameters_refuse_an_unphysical_pull():
     bias = {"bias_start_us": 0.4}
     for core in (dict(CORE, vtop_release_v=0.0), dict(CORE, pull_slew_v_per_us=0.0), dict(CORE, pull_slew_v_per_us=0.3)):
         with pytest.raises(RecordError):
-            model.parameters(bias, core, (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+            model.parameters(bias, core, (5e6, 69), 60e-6, 3e-9)
 
 
 def test_record_released_above_final_gives_a_card(core_record, tmp_path):
     print("model: a core record released above its final value gives a card that pulls past vtop_final")
     core = dict(model.blocks.figures("core_start", core_record(vtop_release=1.3)))
     values = model.parameters({"bias_start_us": 0.4}, dict(core, vbg_v=(core["vtop_v"] + core["vtrim_v"]) / 2),
-                              (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+                              (5e6, 69), 60e-6, 3e-9)
     assert values["vtop_release"] == pytest.approx(1.3, abs=0.01)
     assert values["vtop_release"] > values["vtop_final"]
 
@@ -146,12 +146,15 @@ def test_record_released_above_final_gives_a_card(core_record, tmp_path):
         model.blocks.figures("core_start", garbled)
 
 
-def run_model(folder, code=32, vtop_release=0.5):
+CARD = {"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": 0.5, "pull_slew": 2e6, "vtop_final": 1.25,
+        "vtrim_final": 1.15, "core_tau": 0.2e-6, "buffer_ugf": 100e6, "buffer_pm": 89.99, "idd_on": 50e-6,
+        "idd_sleep": 2e-9}
+
+
+def run_model(folder, code=32, **changes):
     """The model's wake-up deck with a test card, the trim pins driven to code; returns the settling figures."""
     assert OSDI.exists(), "the compiled model is missing: run make model"
-    card = model.model_card({"bias_start": 0.4e-6, "release_time": 2e-6, "vtop_release": vtop_release, "pull_slew": 2e6,
-                             "vtop_final": 1.25, "vtrim_final": 1.15, "core_ugf": 1e6, "core_pm": 89.99,
-                             "buffer_ugf": 100e6, "buffer_pm": 89.99, "idd_on": 50e-6, "idd_sleep": 2e-9})
+    card = model.model_card(dict(CARD, **changes))
     (folder / "model_parameters.spice").write_text(f".param vdd={VDD}\n" + card)
     pins = (ROOT / "benches/trim_pins.inc").read_text()
     assert ".param code=32" in pins
@@ -175,11 +178,11 @@ def test_deck_includes_beside_it_are_made_absolute():
 def test_parameters_refuse_a_tap_off_the_midpoint():
     print("model: code 32 away from the string's midpoint gives no model")
     bias = {"bias_start_us": 0.4}
-    core = {"release_us": 2.3, "vtop_release_v": 0.8, "pull_slew_v_per_us": 2.0, "vtop_v": 1.235, "vtrim_v": 1.166}
-    values = model.parameters(bias, dict(core, vbg_v=1.2005), (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+    core = dict(CORE)
+    values = model.parameters(bias, dict(core, vbg_v=1.2005), (5e6, 69), 60e-6, 3e-9)
     assert values["vtrim_final"] == pytest.approx(1.166)
     with pytest.raises(RecordError):
-        model.parameters(bias, dict(core, vbg_v=1.1670), (4e5, 64), (5e6, 69), 60e-6, 3e-9)
+        model.parameters(bias, dict(core, vbg_v=1.1670), (5e6, 69), 60e-6, 3e-9)
 
 
 @pytest.mark.parametrize("code", [0, 63])
@@ -190,18 +193,46 @@ def test_model_trim_scales_the_tap(tmp_path, code):
 
 
 def test_model_settles_as_its_equations(tmp_path):
-    print("model: with a near-90 degree margin the core settles as one time constant of 1/(2 pi ugf)")
+    print("model: after the release the core approaches vtop_final as one time constant, core_tau")
     result = run_model(tmp_path)
-    expected = 2.0 + math.log(0.75 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
-    assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
+    expected = 2.0 + 0.2 * math.log(0.75 / (1e-3 * 1.25))
+    assert result["wakeup_us"] == pytest.approx(expected, abs=0.03)
     assert result["idd_on_ua"] == pytest.approx(50.0, rel=0.01)
     assert result["vref_v"] == pytest.approx(1.2, rel=1e-4)
 
 
 def test_model_pulls_back_from_a_release_above_final(tmp_path):
-    print("model: released 0.25 V above vtop_final, the core loop pulls vtop back down as one time constant")
+    print("model: released 0.25 V above vtop_final, the core falls back to it as the same time constant")
     result = run_model(tmp_path, vtop_release=1.5)
-    expected = 2.0 + math.log(0.25 / (1e-3 * 1.25)) / (2 * math.pi * 1e6) * 1e6
-    assert result["wakeup_us"] == pytest.approx(expected, rel=0.03)
+    expected = 2.0 + 0.2 * math.log(0.25 / (1e-3 * 1.25))
+    assert result["wakeup_us"] == pytest.approx(expected, abs=0.03)
     assert result["vref_peak_v"] == pytest.approx(1.2 * 1.5 / 1.25, rel=0.02)
     assert result["vref_v"] == pytest.approx(1.2, rel=1e-4)
+
+
+def test_core_tau_meets_the_band():
+    print("model: core_tau takes vtop from its release into the 0.1 % band when the selected tap settles")
+    tau = model.core_tau(CORE)
+    assert tau == pytest.approx((4.0 - 2.3) * 1e-6 / math.log(0.435 / (1e-3 * 1.235)))
+    above = model.core_tau(dict(CORE, vtop_release_v=1.3))
+    assert above == pytest.approx((4.0 - 2.3) * 1e-6 / math.log(0.065 / (1e-3 * 1.235)))
+
+
+@pytest.mark.parametrize("change", [{"vsel_settle_us": model.blocks.FAILED_US}, {"vsel_settle_us": 2.3},
+                                    {"vsel_settle_us": 1.0}, {"vtop_release_v": 1.2355}])
+def test_core_tau_refuses_a_tap_without_a_settling(change):
+    print(f"model: no core_tau from a core with {change}")
+    with pytest.raises(RecordError):
+        model.core_tau(dict(CORE, **change))
+    with pytest.raises(RecordError):
+        model.parameters({"bias_start_us": 0.4}, dict(CORE, **change), (5e6, 69), 60e-6, 3e-9)
+
+
+def test_model_wakes_when_the_block_tap_settles(tmp_path):
+    print("model: a card from slow-corner block figures wakes when the core_start tap settles, less the buffer's lag")
+    core = {"release_us": 1.1705, "vtop_release_v": 0.78368, "pull_slew_v_per_us": 3.8747, "vtop_v": 1.23161,
+            "vbg_v": 1.19743, "vtrim_v": 1.16325, "vsel_settle_us": 3.9329}
+    values = model.parameters({"bias_start_us": 1.29}, core, (100e6, 89.99), 45e-6, 1e-9)
+    result = run_model(tmp_path, **values)
+    assert result["wakeup_us"] == pytest.approx(core["vsel_settle_us"], abs=0.03)
+    assert result["vref_v"] == pytest.approx(core["vbg_v"], abs=2e-4)
