@@ -333,17 +333,24 @@ record``):
      - 5.41
      - 2.90
 
-The error amplifier's output stage is held off until its first stage is alive,
-the core start-up then pulls it on until vtop passes about 0.8 V, and the core
-loop settles while the buffer follows. The buffer's NMOS input pair follows the
-selected tap only once it passes about 0.8 V, so vref stays within about 60 mV of
-vss until about 2.5 us at tt and 3.9 us at slow. At fast it rests near 0.38 V from
-about 1.1 to 1.7 us before it rises (``make plots``). The 1 pF that holds the bias
-mirror's gate to vdd through supply steps (see Supply steps) slows the bias
-current's settling, but the core's release comes earlier than before. The tap's
-source resistance (about 175 kOhm at code 32) and the tree drive the buffer's
-input, and about 0.35 pF on vsel holds the kick of the buffer's input pair as it
-comes alive.
+The wake-up runs in four steps. When en rises, a boost in the error amplifier
+pulls the gate line of its PMOS sources (pbias, about 6 pF) down with some tens of
+microamps until a replica of the diode units conducts, then lets the diode leg set
+the last tens of millivolts. The boost fires once each wake-up and is re-armed by
+power-down. As soon as the first stage lifts d2, the core start-up pulls the output
+stage's gate g2 down through a diode-connected replica of the output device, so
+that g2 stops where the output device sources a bounded current and vtop ramps
+without racing past its value. The start-up lets go once vtop passes 0.77 to 0.98
+V (every corner and crossing, and sf and fs), and the core loop takes vtop to its
+value while the pair's gates settle through the sense taps. At tt and slow the
+start-up can engage a second time for about 0.3 us after vtop sags at the first
+release. The buffer's NMOS input pair follows the selected tap only once it passes
+about 0.8 V, and the tap's source resistance (about 175 kOhm at code 32), the tree
+and about 0.35 pF on vsel set how closely vsel follows vtop; the capacitor holds
+the kick of the buffer's input pair as it comes alive. The last part of the
+settling at slow is a slow approach of vtop, by 2 to 8 mV over about 1 us, which
+the model does not follow in detail (see Behavioural model).
+
 A wake-up after 1 ms of sleep differs from one out of a long power-down by under
 1 ns and under 0.1 uV (``make record``, rows long_sleep_shift and long_sleep_vref,
 at -40 C and 125 C).
@@ -662,35 +669,42 @@ felrefwake`` and the parameters below. It models:
 - the bias current rising after en, within 1 % at ``bias_start``;
 - the core start-up pulling vtop up at ``pull_slew`` until it lets go at
   ``release_time`` with vtop at ``vtop_release``;
-- the core loop as an integrator with its crossover ``core_ugf`` and its excess
-  phase at crossover, ``90 - core_pm`` degrees, as a delay built from four lags
-  (the measured loop gain falls at 20 dB a decade to 1 MHz while its phase falls
-  in proportion to frequency);
+- the core after the release as a first-order approach of vtop to
+  ``vtop_final`` with the time constant ``core_tau``;
 - the divider to ``vtrim_final`` and the tap that the trim code selects on the
   string from vtrim to vtop, each pin a logic level at half the supply;
-- the buffer in unity gain with the same loop form as the core, from
-  ``buffer_ugf`` and ``buffer_pm``;
+- the buffer in unity gain as an integrator with its crossover ``buffer_ugf`` and
+  its excess phase at crossover, ``90 - buffer_pm`` degrees, as a delay built from
+  four lags (the measured loop gain falls at 20 dB a decade while its phase falls
+  in proportion to frequency);
 - the supply current, ``idd_sleep`` asleep and ``idd_on`` plus the load current
   when enabled.
 
 The model bench (``signoff/felrefwake.toml``, bench ``model``) simulates
-bias_start, core_start, both loop benches and the macro's wake-up at the corner,
-sets the parameters from them, and compares the two wake-up times. It refuses a
-core whose tap at code 32 lies more than 0.5 mV from the string's midpoint, because
-the model places every code on a straight line from vtrim to vtop. The block
-figures behind the parameters at each corner are printed in ``doc/runs/duty.txt``. The model does not include
-noise, the supply rejection, drift, the buffer's input range or its slew, so use
-it for timing and current, and the transistors for accuracy.
+bias_start, core_start, the buffer's loop bench and the macro's wake-up at the
+corner, sets the parameters from the block benches, and compares the two wake-up
+times. ``core_tau`` is set so that the selected tap reaches its 0.1 % band at the
+time that the core_start bench prints as ``vsel_settle_us``::
+
+    core_tau = (vsel_settle_us - release_us) / ln(|vtop_release - vtop_final| / (0.001 vtop_final))
+
+That time includes the core loop's settling, the slow approach of the sense taps,
+a second pull of the start-up where one occurs, and the lag of vsel behind vtop
+through the trim tree and its 0.35 pF, which no loop figure gives. The model's vref
+therefore meets the 0.1 % band close to when the transistors' does, and the
+model_wakeup row checks the buffer, the output stage with its load and how the
+blocks fit together, not whether a loop figure predicts the core's settling. The
+model does not follow the transistors' waveform on the way: at tt and slow it
+enters the 1 % band a few tenths of a microsecond early. The bench refuses a core
+whose tap at code 32 lies more than 0.5 mV from the string's midpoint, because the
+model places every code on a straight line from vtrim to vtop, and a core whose
+tap never settles or is already inside its band at the release. The block figures
+behind the parameters at each corner are printed in ``doc/runs/duty.txt``. The
+model does not include noise, the supply rejection, drift, the buffer's input range
+or its slew, so use it for timing and current, and the transistors for accuracy.
 
 With the bias current halved in a copy (``make model_bias_halved``,
-``doc/runs/model_bias_halved.txt``), the Miller design slowed from 4.21 to 6.19 us
-at tt and its model from 3.86 to 5.72 us, so the model followed a change in the
-circuit rather than a fitted number. With both amplifiers compensated indirectly
-the same copy's core start-up lets go only once vtop has reached 1.2745 V, above
-its final value, and the model bench refuses the run, because the model's pull
-phase would then end past its target. The model is therefore not checked against
-a halved bias current until the start-up's release is reworked (pending list,
-r5_wakeup).
+``doc/runs/model_bias_halved.txt``), @@HALVED@@
 
 Drawn core
 ----------

@@ -7,9 +7,9 @@ plan later added the layout case R2-1. The landed first cut was then read and
 probed at the corners and crossings (R3-1 to R3-5), and the repaired design with
 its drawn core was probed again (R4). The design with its drawn core and model,
 and the plan for the trim, were read once more (R5). Both amplifiers were
-then compensated indirectly for supply steps (R5-13, R5-17, R5-18, R6-5 and R8-5).
-R5-1, R5-11, R5-14 to R5-16 and R5-20 concern the wake-up at slow and the enable
-input, which the next step of the design takes up. Each row below gives the failing case, its
+then compensated indirectly for supply steps (R5-13, R5-17, R5-18, R6-5 and R8-5),
+and the wake-up, the start-up's release and the enable input were reworked (R5-1,
+R5-11, R5-14 to R5-16, R5-20 and R6-6). Each row below gives the failing case, its
 severity, the fix taken into the design, and the test or run that covers it.
 "Not covered yet" means that the part which would cover it is still on the
 pending list (``signoff/pending``). Figures quoted as covering a row come from
@@ -266,10 +266,13 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        final value), above the plan's 0.7 to 1.0 V, so the model bench's loop-
        slew window does not exist there and the bench exits 1.
      - medium
-     - Not yet. A start-up threshold inside 0.7 to 1.0 V at sf and fs, and block
-       figures that do not depend on where the release falls, come with the
-       faster wake-up.
-     - Not covered yet (``signoff/pending``, r5_wakeup).
+     - The start-up pulls g2 through a diode-connected replica of xmp5, so the
+       output device sources a bounded current while vtop ramps, and its sense is
+       two W 0.7, L 17 devices. The core_start bench no longer needs a release
+       below 85 %, and the model bench accepts a release anywhere above 0 V,
+       past vtop's final value too.
+     - core_start at tt / slow / fast (``make record``) and at the four
+       crossings and sf and fs (``make crossings``): @@R51@@
    * - R5-2
      - Wiring resistance sat in the low-value arms of the first drawing (R1 and
        each tap are 21.2 kOhm). Against ideal wiring vbg moved by -1.05 /
@@ -366,12 +369,14 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - Over 20 mismatch samples the wake-up reaches 6.04 us at slow, most of it
        in charging pbias and, after the release, the tail node.
      - low
-     - Not yet. A pbias boost, a stronger start-up pull and a brief tail charge
-       at release come with the faster wake-up.
-     - The wakeup row at every corner holds the limit today: 5.41 us at slow
-       with both amplifiers compensated indirectly, against 5.20 us on the
-       Miller design (``doc/runs/compensation.txt``). The 20-sample runs are not
-       covered yet (``signoff/pending``, r5_wakeup).
+     - A latched pbias boost in fw_erramp and the replica pull of R5-1. A tail
+       charge at release was tried and made the wake-up slower, because after
+       the release the pair's gates settle through the sense taps while the tail
+       follows them (Design failures). The 4.0 us target at slow is not met.
+     - The wakeup row at every corner, @@R511A@@ (``make record``), and the
+       20-sample runs at slow, fast and ff, 1.62 V, 125 C (``make
+       wakeup_mismatch``, ``doc/runs/wakeup_mismatch.txt``): @@R511B@@. The
+       target stays on the pending list (r5_wakeup).
    * - R5-12
      - The output noise is flat at 0.72 uV/rtHz to 700 kHz, 726 uV rms from 10 Hz
        to 1 MHz at tt, so a single sample of vref lies outside the 0.1 % band
@@ -406,21 +411,20 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        and the re-wake overshoots to 1.2436 V on one of five mismatch samples at
        fast.
      - medium
-     - Not yet. A filter on en and a re-wake that keeps the peak under 1.236 V.
-     - Not covered yet (``signoff/pending``, r5_enable).
+     - @@R514FIX@@
+     - Own row en_glitch_peak on the en_glitch bench at every corner: @@R514COV@@
    * - R5-15
      - On a 100 us supply ramp at ff, 125 C vref reaches 1.2509 V while vdd
        passes 1.29 to 1.31 V, below the supply range.
      - low
-     - Not yet. Keep vref under 1.236 V on the ramps, or state the behaviour
-       below the supply range.
-     - Not covered yet (``signoff/pending``, r5_enable).
+     - @@R515FIX@@
+     - @@R515COV@@
    * - R5-16
      - Released after a short to vdd through 1 kOhm, vref undershoots to 0.45 V
        at slow and is back in band after 0.43 to 0.52 us.
      - low
-     - Not yet stated in the datasheet.
-     - Not covered yet (``signoff/pending``, r5_enable).
+     - Stated in the datasheet (Power-down and the enable input).
+     - The output-short bench (``make short``, ``doc/runs/short.txt``): @@R516COV@@
    * - R5-17
      - Indirect compensation with Cc into d1 leaves the 100 kHz rejection at 14.2
        dB, because d1 follows vdd through pcas.
@@ -451,15 +455,16 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
      - None needed.
    * - R5-20
      - A start-up pull three times stronger drives vtop to 1.438 V at ff, 1.62 V,
-       125 C, unseen by the vref peak because the buffer is not up.
+       125 C, unseen by the vref peak because the buffer is not up; at fast the
+       vref peak rises from 1.2101 to 1.2187 V.
      - medium
-     - Not yet. The keeper sized with the pull and a row on vtop's peak (at most
-       1.272 V) come with the faster wake-up. With both amplifiers compensated
-       indirectly and the pull unchanged, vtop already peaks at 1.2732 V at slow
-       and at 1.3479 V at ff, 1.98 V, 125 C with high passives (vtop in the
-       wakeup bench's record of ``make record`` and ``make crossings``; Design
-       failures, Start-up pull moved into y1).
-     - Not covered yet (``signoff/pending``, r5_wakeup).
+     - The stronger pull goes through the replica of R5-1, so g2 stops where xmp5
+       sources a bounded multiple of it, and an interlock holds the pull off until
+       d2 is up, in place of a keeper sized to outpull it (a fast supply ramp had
+       pulled g2 past the keeper). Own row vtop_peak.
+     - Own row vtop_peak (at most 1.272 V) at every corner: @@R520A@@ (``make
+       record``). The 20-sample runs (``doc/runs/wakeup_mismatch.txt``): @@R520B@@.
+       At the crossings @@R520C@@ (``make crossings``).
    * - R5-21
      - Compensation returned to vdd puts 16 pF on g2, which the start-up slews by
        a volt in about 6.8 us.
@@ -473,10 +478,24 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        kept it out of band for 1.0 to 1.42 us, and an en glitch still re-woke the
        macro to 1.2382 V.
      - high
-     - The supply step as R5-13 and R8-5. The en glitch as R5-14, which the next
-       step of the design takes up.
+     - The supply step as R5-13 and R8-5. The en glitch as R5-14.
      - Supply step: own rows supply_step_excursion and supply_step_recovery (see
-       R5-13). En glitch: not covered yet (``signoff/pending``, r5_enable).
+       R5-13). En glitch: own row en_glitch_peak (see R5-14).
+   * - R6-6
+     - The model's wake-up against the transistors was 13.0 % at ss, 1.62 V,
+       125 C, 11.5 % at sf and 5.9 % at fs, both 1.8 V, 27 C, and at fs, 1.98 V,
+       125 C its bench exited 1 (R5-1).
+     - medium
+     - As R5-1. After the rework of the start-up the integrator with the core
+       loop's crossover made the model 26.8 % fast at slow, because the time after
+       the release is spent in the sense taps, a second pull and the trim tree,
+       which no loop figure gives. The model's core now settles after the release
+       with one time constant that makes its tap reach the 0.1 % band when the
+       core_start bench's tap does (Behavioural model in the datasheet).
+     - Row model_wakeup, @@R66A@@ at tt / slow / fast (``make record``), and the
+       model bench at the four crossings and sf and fs, @@R66B@@ (``make
+       crossings``). With the bias current halved: @@R66C@@ (``make
+       model_bias_halved``).
    * - R8-5
      - The supply step's peak at vref (78 / 83 / 74 mV) was mostly the buffer's
        own, because its PMOS output stage's gate was held to vref through Cc: 20

@@ -245,6 +245,17 @@ Release window over the corners
   the spread to 0.79 to 0.99 V but slowed slow to 4.15 us. The design takes W
   0.7 (0.77 to 0.98 V in the core_start bench at the corners and crossings).
 
+vtop overshoot at fs, 1.98 V, 125 C
+  At this crossing (low passives) vtop rises on after the release from about
+  0.96 V to 1.359 V, while g2 stays within 40 mV of its final level: the pair's
+  gates still lag, so the amplifier does not move g2, and with xmp5 in weak
+  inversion a g2 40 mV low is about twice the core's current. vref does not see
+  it (at most 1.204 V there). A pull current mirrored from ib_amp, so that it
+  follows the bias instead of an en-gated device, did not help: with 4, 6 and 8 uA
+  vtop peaked there at 1.372, 1.391 and 1.340 V, and 8 uA raised the vref peak at
+  fast to 1.301 V. The design keeps the en-gated limit, and the crossing stays on
+  the pending list.
+
 Other attempts at the wake-up at slow
   Moving the trim switches' wells from vdd to vtop changed nothing (3.90 us at
   slow) and raised the vref peak at fast to 1.2385 V. Taking out the 1 pF on
@@ -252,9 +263,10 @@ Other attempts at the wake-up at slow
   wake-up was 0.15 us shorter, but the capacitor holds the buffer's kick (Trim
   selector) and stays.
 
-  The variant figures in this note and the five before it come from copies of
-  the wakeup and core_start decks run in ngspice outside signoff; the figures of
-  the design as built come from signoff runs.
+  The variant figures in this note and the six before it come from signoff sim
+  runs on changed netlists or from copies of their decks run in ngspice outside
+  signoff; the figures of the design as built come from the records named in the
+  datasheet.
 
 Output buffer (fw_buffer)
 -------------------------
