@@ -8,7 +8,7 @@ venable en_source 0 pwl(0 0 5u 0 5.001u {vdd} 15u {vdd})
 renable en_source en 1k
 
 * bias generator
-xbias vdd 0 en enb ib_amp ib_buf ib_su fw_bias
+xbias vdd 0 en enf enb ib_amp ib_buf ib_su fw_bias
 
 * ib_amp into the error amplifier's devices, as drawn there
 xamp_diode ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,6 +32,7 @@ xsu_switch vdd ib_su 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xsu_clamp ib_su enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads of the top level
+cw_enf enf 0 20f
 cw_enb enb 0 25f
 cw_ib_amp ib_amp 0 10f
 cw_ib_buf ib_buf 0 10f

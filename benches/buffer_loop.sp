@@ -16,14 +16,15 @@ ren en_drive en 1k
 .include trim_pins.inc
 
 * leaf cells wired as in the top level
-xbias vdd 0 en enb ib_amp ib_buf ib_su fw_bias
-xstartup vdd 0 en enb ib_su vtop g2 fw_startup
-xerramp vdd 0 en enb ib_amp d1 d2 tail g2 vtop fw_erramp
+xbias vdd 0 en enf enb ib_amp ib_buf ib_su fw_bias
+xstartup vdd 0 enf enb ib_su vtop g2 fw_startup
+xerramp vdd 0 enf enb ib_amp d1 d2 tail g2 vtop fw_erramp
 xcore vtop vtrim d1 d2 tail 0 fw_core
 xtrim vdd 0 enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
-xbuffer vdd 0 en enb ib_buf vsel inm out fw_buffer
+xbuffer vdd 0 enf enb ib_buf vsel inm out fw_buffer
 
 * estimated wire loads
+cw_enf enf 0 20f
 cw_enb enb 0 25f
 cw_ib_amp ib_amp 0 10f
 cw_ib_buf ib_buf 0 10f

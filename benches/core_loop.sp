@@ -17,18 +17,19 @@ renable en_source en 1k
 .include trim_pins.inc
 
 * macro cells, loop cut at vtop
-xbias vdd vss en enb ib_amp ib_buf ib_su fw_bias
-xstartup vdd vss en enb ib_su vtop g2 fw_startup
-xerramp vdd vss en enb ib_amp d1 d2 tail g2 vtop_amp fw_erramp
+xbias vdd vss en enf enb ib_amp ib_buf ib_su fw_bias
+xstartup vdd vss enf enb ib_su vtop g2 fw_startup
+xerramp vdd vss enf enb ib_amp d1 d2 tail g2 vtop_amp fw_erramp
 xcore vtop vtrim d1 d2 tail vss fw_core
 xtrim vdd vss enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
-xbuffer vdd vss en enb ib_buf vsel vref vref fw_buffer
+xbuffer vdd vss enf enb ib_buf vsel vref vref fw_buffer
 
 * voltage and current probes
 vprobe vtop_amp vtop dc 0 ac 1
 iprobe 0 vtop dc 0 ac 0
 
 * estimated wire loads
+cw_enf enf vss 20f
 cw_enb enb vss 25f
 cw_ib_amp ib_amp vss 10f
 cw_ib_buf ib_buf vss 10f

@@ -15,9 +15,9 @@ renable en_source en 1k
 .include trim_pins.inc
 
 * bias, start-up, error amplifier, core and trim selector
-xbias vdd 0 en enb ib_amp ib_buf ib_su fw_bias
-xstartup vdd 0 en enb ib_su vtop g2 fw_startup
-xerramp vdd 0 en enb ib_amp d1 d2 tail g2 vtop fw_erramp
+xbias vdd 0 en enf enb ib_amp ib_buf ib_su fw_bias
+xstartup vdd 0 enf enb ib_su vtop g2 fw_startup
+xerramp vdd 0 enf enb ib_amp d1 d2 tail g2 vtop fw_erramp
 xcore vtop vtrim d1 d2 tail 0 fw_core
 xtrim vdd 0 enb vtop vtrim trim5 trim4 trim3 trim2 trim1 trim0 vsel fw_trim
 
@@ -29,6 +29,7 @@ xbuf_tail buf_tail ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5.335 l=2.00 ad=1.547 as
 xbuf_tail_clamp buf_tail enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads of the top level
+cw_enf enf 0 20f
 cw_enb enb 0 25f
 cw_ib_amp ib_amp 0 10f
 cw_ib_buf ib_buf 0 10f

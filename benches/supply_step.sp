@@ -18,8 +18,8 @@ cload vref 0 5p
 rload vref 0 20k
 
 * buffer alone, with its own bias generator, fed from an ideal 1.2 V input
-xbias_alone vdd 0 en enb_alone ib_amp_alone ib_buf_alone ib_su_alone fw_bias
-xbuffer_alone vdd 0 en enb_alone ib_buf_alone vin_alone buffer_out buffer_out fw_buffer
+xbias_alone vdd 0 en enf_alone enb_alone ib_amp_alone ib_buf_alone ib_su_alone fw_bias
+xbuffer_alone vdd 0 enf_alone enb_alone ib_buf_alone vin_alone buffer_out buffer_out fw_buffer
 vin_alone vin_alone 0 1.2
 cload_alone buffer_out 0 5p
 rload_alone buffer_out 0 20k
@@ -27,6 +27,7 @@ rload_alone buffer_out 0 20k
 * load the unused bias outputs as the error amplifier's and start-up's inputs do
 xamp_load ib_amp_alone ib_amp_alone 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsu_load ib_su_alone ib_su_alone 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cw_enf_alone enf_alone 0 20f
 cw_enb_alone enb_alone 0 25f
 cw_ib_buf_alone ib_buf_alone 0 10f
 cw_buffer_out buffer_out 0 20f

@@ -1,9 +1,58 @@
 * felrefwake bias generator
-.subckt fw_bias vdd vss en enb ib_amp ib_buf ib_su
+.subckt fw_bias vdd vss en enf enb ib_amp ib_buf ib_su
 
-* invert the enable
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter, drives 40 fF of clamp gates in about 2 ns, L 0.35 for low leakage
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter, pulls enb down in about 1 ns
+* receive the enable
+xenp en_low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input inverter, the W/L ratio of the former en inverter, so the pin switches at the same level
+xenn en_low en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input inverter, W 0.42 halves the leakage with en held at 0.3 V
+
+* delay a falling en
+* xcfilter discharges through xrfilter but is recharged at once, so only a low on en is filtered.
+xflp filter en_low vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges xcfilter to the trip level in 9 ns at slow
+xfln filter_sink en_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, about 5 kOhm against the 100 kOhm of xrfilter
+xrfilter filter filter_sink vss sky130_fd_pr__res_high_po_0p35 l=100.00 ; 100 kOhm, 53 ns with xcfilter at tt, 45 ns at fast and 64 ns at slow
+xcfilter filter vss sky130_fd_pr__cap_mim_m3_1 w=15.80 l=15.80 ; 500 fF, sets the filter with xrfilter
+
+* trip down once filter has fallen
+xdn1 down_n filter vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Schmitt trigger, lower stack, minimum width, L 0.35 for low leakage
+xdn2 down filter down_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Schmitt trigger, lower stack, as xdn1
+xdn3 vdd down down_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, L 1 keeps the hysteresis to 0.27 to 0.43 V
+xdp1 down_p filter vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; Schmitt trigger, upper stack, twice the lower width to centre the thresholds
+xdp2 down filter down_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; Schmitt trigger, upper stack, as xdp1
+xdp3 vss down down_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, falling threshold 0.52 V at slow to 0.80 V at fast
+
+* time the shortest power-down
+* A power-down of a few tens of ns leaves the loops half clamped, and the wake-up after it overshot
+* to 1.57 V at slow. The rising edge of down empties xctimer, and enf stays low until it has recharged.
+xtmp1 timer_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; charger, always on, L 15 sets the shortest power-down with xctimer, 0.43 us at tt, 0.26 us at fast and 0.81 us at slow
+xtmp2 timer vss timer_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; charger, in series with xtmp1
+xtk timer waiting vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; keeper, holds timer at vdd once waiting is low, without which dc sweeps of the macro fell back to true gmin stepping
+xctimer timer vss sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 ; 125 fF
+xtr1 timer down reset_mid vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties xctimer in 5 to 7 ns, against the keeper, within the 11 to 20 ns that late_n lags down
+xtr2 reset_mid late_n vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.50 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties xctimer, in series with xtr1
+xe1p late1 down vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, L 1 keeps the load on down small
+xe1n late1 down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, L 1 keeps the load on down small
+xe2p late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, L 4 sets the 11 to 20 ns with xe3
+xe2n late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, L 4 sets the 11 to 20 ns with xe3
+xe3p late_n late2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, as xe2p
+xe3n late_n late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; delay, as xe2n
+
+* hold waiting until timer has recharged
+xwn1 waiting_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Schmitt trigger, as xdn1
+xwn2 waiting timer waiting_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; Schmitt trigger, as xdn1
+xwn3 vdd waiting waiting_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, as xdn3
+xwp1 waiting_p timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; Schmitt trigger, as xdp1
+xwp2 waiting timer waiting_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; Schmitt trigger, as xdp1
+xwp3 vss waiting waiting_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback, as xdp3
+
+* drive enf, low while down or waiting
+xnn1 enf down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls enf low within 2 ns of down
+xnn2 enf waiting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds enf low while waiting, minimum size
+xnp1 enf_p down vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls enf high, drives its 0.15 pF in about 5 ns at slow
+xnp2 enf waiting enf_p vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls enf high once waiting is low, as xnp1 in series with it
+
+* invert the filtered enable
+xinvp enb enf vdd vdd sky130_fd_pr__pfet_01v8 w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter, raises the 1 pF of clamp gates in 7 ns at slow, L 0.35 for low leakage
+xinvn enb enf vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverter, pulls enb down in 5 ns at slow
 
 * set the branch current, K = 4
 xm1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=2.19 l=2.00 ad=0.64 as=0.64 pd=4.96 ps=4.96 ; gm/ID 18.01 at 1 uA, L 2 for matching with xm2
@@ -51,9 +100,9 @@ xkick pgate sense rstart vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.00 ad=0.12 as=0.
 xrstart rstart vss vss sky130_fd_pr__res_high_po_0p69 l=42.00 ; 20.3 kOhm limits the kick and shows the start-up current
 
 * clamp for power-down
-xclp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp, pgate to vdd
+xclp pgate enf vdd vdd sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp, pgate to vdd
 xcln ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clamp, ngate to vss
-xclsp sugate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sugate to vdd
+xclsp sugate enf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sugate to vdd
 xclsn sufeed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sufeed to vss
 xcls sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, sense to vss so the kick cannot act
 xclpu pullup enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clamp, pullup to vss, never to vdd, which would open a path through xpu
@@ -67,5 +116,7 @@ cwrstart rstart vss 2f ; estimated wire load
 cwpullup pullup vss 2f ; estimated wire load
 cwsufeed sufeed vss 2f ; estimated wire load
 cwsugate sugate vss 3f ; estimated wire load
+cwfilter filter vss 3f ; estimated wire load
+cwtimer timer vss 3f ; estimated wire load
 
 .ends fw_bias
