@@ -7,6 +7,8 @@ from pathlib import Path
 
 COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)"]
 STEP_COLUMNS = ["time", "v(vdd)", "v(vref)", "v(buffer_out)", "v(xdut.vtop)"]
+GLITCH_COLUMNS = ["time", "v(en)", "v(vref)", "v(xdut.enf)"]
+GLITCH_PULSES = 4
 BAND = 1e-3
 FINAL_SPAN = 2e-6
 GUARD = 20e-9
@@ -15,6 +17,8 @@ VREF_LOW, VREF_HIGH = 1.164, 1.236
 LOAD_OHMS = 20e3
 FAILED_US = 1000.0
 FAILED_MV = 1000.0
+FAILED_V = 1000.0
+FAILED_NS = 1e6
 STEP_LEAST = 0.05
 BEFORE_SPAN = 1e-6
 
@@ -226,17 +230,64 @@ def step(record):
     return result
 
 
+def glitch(record):
+    """Peak, lowest value and recovery of vref after each low pulse on en, and the filtered enable's delays."""
+    times, enable, vref, filtered = record["time"], record["v(en)"], record["v(vref)"], record["v(xdut.enf)"]
+    found = windows(record)
+    if len(found) != GLITCH_PULSES + 1:
+        raise RecordError(f"{len(found) - 1} low pulses on en, the glitch record needs {GLITCH_PULSES}")
+    level = max(enable) / 2
+    spans = [(start, end - GUARD) for start, end in found]
+    ends = [mean(times, vref, end - FINAL_SPAN, end) for _, end in spans]
+    first = ends[0]
+
+    # Hold the running output before the first pulse to the output window and to its own band
+    good = VREF_LOW <= first <= VREF_HIGH and settling_time(times, vref, *spans[0], first) is not None
+    result, peaks, recoveries = [], [], []
+    for (_, low_from), (low_to, _), (_, end), final in zip(found, found[1:], spans[1:], ends[1:]):
+        label = f"{round((low_to - low_from) * 1e9):d}ns"
+
+        # Take the peak and the dip from en falling, and the recovery from en rising
+        peaks.append(peak(times, vref, low_from, end))
+        lowest = -peak(times, [-value for value in vref], low_from, end)
+        recovery = settling_time(times, vref, low_to, end, final)
+        inside = VREF_LOW <= final <= VREF_HIGH and abs(final - first) <= AGREEMENT * abs(first)
+        recoveries.append(recovery if inside else None)
+        good = good and recoveries[-1] is not None
+        enable_lowest = -peak(times, [-value for value in filtered], low_from, end)
+        result += [(f"vref_glitch_peak_{label}_v", peaks[-1]),
+                   (f"vref_glitch_low_{label}_v", lowest),
+                   (f"vref_glitch_recovery_{label}_us", FAILED_US if recoveries[-1] is None else recoveries[-1] * 1e6),
+                   (f"enf_glitch_low_{label}_v", enable_lowest)]
+
+    # Print failing figures unless vref returns to the running value after every pulse
+    result.append(("vref_glitch_peak_v", max(peaks) if good else FAILED_V))
+    result.append(("vref_glitch_recovery_us", max(recoveries) * 1e6 if good else FAILED_US))
+
+    # Time the filtered enable against the pin on the last, longest pulse
+    low_from, low_to = found[-2][1], found[-1][0]
+    falls = [time for time in crossings(times, filtered, level, False) if low_from < time < low_to]
+    rises = [time for time in crossings(times, filtered, level, True) if low_to < time < found[-1][1]]
+    result.append(("enf_fall_delay_ns", (falls[0] - low_from) * 1e9 if falls else FAILED_NS))
+    result.append(("enf_rise_delay_ns", (rises[0] - low_to) * 1e9 if rises else FAILED_NS))
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?",
-                        help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step) in $SIGNOFF_DIR")
+                        help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step, "
+                             "en_glitch.dat with --glitch) in $SIGNOFF_DIR")
     modes = parser.add_mutually_exclusive_group()
     modes.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
     modes.add_argument("--step", action="store_true", help="measure the response to supply steps")
+    modes.add_argument("--glitch", action="store_true", help="measure the response to low pulses on en")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if arguments.step:
         default, measure, columns = "supply_step.dat", step, STEP_COLUMNS
+    elif arguments.glitch:
+        default, measure, columns = "en_glitch.dat", glitch, GLITCH_COLUMNS
     elif arguments.shift:
         default, measure, columns = "long_sleep.dat", shift, COLUMNS
     else:

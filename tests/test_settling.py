@@ -132,6 +132,7 @@ MODES = {
     "wake-up": ([], ["wakeup_us", "vref_peak_v"]),
     "long-sleep": (["--shift"], ["long_sleep_shift_us"]),
     "supply-step": (["--step"], ["vref_step_mv"]),
+    "en-glitch": (["--glitch"], ["vref_glitch_peak_v"]),
 }
 
 
@@ -260,3 +261,72 @@ def test_flat_supply_fails(tmp_path):
     record = write_step_record(tmp_path / "supply_step.dat", [], lambda t: 1.2)
     with pytest.raises(settling.RecordError):
         step_figures(record)
+
+
+GLITCH_STEP = 1e-9
+GLITCH_PULSES = [(12e-6, 5e-9), (22e-6, 20e-9), (32e-6, 200e-9), (42e-6, 1e-6)]
+
+
+def write_glitch_record(path, pulses=GLITCH_PULSES, after=None, delay=50e-9, stop=52e-6):
+    """A glitch record: en high from 2 us but low for each (start, width) pulse; after[k](t since the pulse ends) is vref after pulse k."""
+    after = after or {}
+    lines = [" ".join(settling.GLITCH_COLUMNS)]
+    for step in range(int(stop / GLITCH_STEP) + 1):
+        time = step * GLITCH_STEP
+        enable = VDD if time >= 2e-6 and not any(start <= time < start + width for start, width in pulses) else 0.0
+        filtered = VDD if time >= 2e-6 + 5e-9 else 0.0
+        vref = 1.2 * (1 - math.exp(-(time - 2e-6) / 0.5e-6)) if time >= 2e-6 else 0.0
+        for index, (start, width) in enumerate(pulses):
+            # A pulse longer than the filter's delay drops enf 50 ns after en, and enf rises 5 ns after en
+            if width > delay and start + delay <= time < start + width + 5e-9:
+                filtered = 0.0
+            if time >= start + width and index in after:
+                vref = after[index](time - start - width)
+        lines.append(f"{time:.9e} {enable:.6e} {vref:.9e} {filtered:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def glitch_figures(path):
+    return dict(settling.glitch(settling.read_record(path, settling.GLITCH_COLUMNS)))
+
+
+def test_glitch_known_figures(tmp_path):
+    print("settling: peaks, recoveries and filter delays of four known low pulses")
+    after = {2: overshoot(1.2, 1.225), 3: overshoot(1.2, 1.21)}
+    result = glitch_figures(write_glitch_record(tmp_path / "en_glitch.dat", after=after))
+    assert result["vref_glitch_peak_5ns_v"] == pytest.approx(1.2, abs=1e-4)
+    assert result["vref_glitch_recovery_5ns_us"] == 0.0
+    assert result["vref_glitch_peak_200ns_v"] == pytest.approx(1.225, abs=1e-4)
+    assert result["vref_glitch_peak_1000ns_v"] == pytest.approx(1.21, abs=1e-4)
+    assert result["vref_glitch_peak_v"] == pytest.approx(1.225, abs=1e-4)
+    assert result["vref_glitch_recovery_200ns_us"] == pytest.approx(1 + math.log(25 / 1.2), rel=0.01)
+    assert result["vref_glitch_recovery_us"] == pytest.approx(1 + math.log(25 / 1.2), rel=0.01)
+    assert result["enf_glitch_low_20ns_v"] == pytest.approx(VDD)
+    assert result["enf_glitch_low_200ns_v"] == pytest.approx(0.0)
+    assert result["enf_fall_delay_ns"] == pytest.approx(50, abs=1)
+    assert result["enf_rise_delay_ns"] == pytest.approx(5, abs=1)
+
+
+@pytest.mark.parametrize("late", [2, 3])
+def test_glitch_worst_peak_after_either_pulse(tmp_path, late):
+    print(f"settling: the overshoot after pulse {late + 1} of 4 is the worst peak")
+    result = glitch_figures(write_glitch_record(tmp_path / "en_glitch.dat", after={late: overshoot(1.2, 1.23)}))
+    assert result["vref_glitch_peak_v"] == pytest.approx(1.23, abs=1e-4)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.1])
+def test_glitch_without_return_fails(tmp_path, level):
+    print(f"settling: vref stuck at {level} V after the last pulse must fail the peak")
+    result = glitch_figures(write_glitch_record(tmp_path / "en_glitch.dat", after={3: flat(level)}))
+    assert result["vref_glitch_peak_v"] == settling.FAILED_V
+    assert result["vref_glitch_recovery_us"] == settling.FAILED_US
+    assert result["vref_glitch_recovery_1000ns_us"] == settling.FAILED_US
+
+
+def test_glitch_pulse_count_fails(tmp_path):
+    print("settling: a record with three low pulses must fail")
+    record = write_glitch_record(tmp_path / "en_glitch.dat", pulses=GLITCH_PULSES[:3])
+    with pytest.raises(settling.RecordError):
+        glitch_figures(record)
+
