@@ -29,6 +29,7 @@ xrstart_replica start_replica 0 0 sky130_fd_pr__res_high_po_0p69 l=42.00
 .tran 0.1u 1.04m 0 0.1u
 
 .control
+set num_threads=1
 run
 let tend = time[length(time) - 1]
 let tfrom = tend - 2u
@@ -79,5 +80,11 @@ if vsel_lowest lt 1.164
   let vbg_v = vsel_lowest
 end
 print vbg_v vref_v
+
+* take the peak of vref over the whole run, with the supply at that moment
+let vref_ramp_peak_v = vecmax(v(vref))
+let vdd_at_ramp_peak_v = vecmax((v(vref) ge vref_ramp_peak_v) * v(vdd))
+let time_at_ramp_peak_us = vecmax((v(vref) ge vref_ramp_peak_v) * time) * 1e6
+print vref_ramp_peak_v vdd_at_ramp_peak_v time_at_ramp_peak_us
 .endc
 .end
