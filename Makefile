@@ -11,7 +11,7 @@ CROSSING_BENCHES := wakeup sleep drift psrr supply_step core_loop buffer_loop ra
 WAKEUP_RUN := build/signoff/felrefwake.sim.wakeup/spec/wakeup/tt
 MODEL := build/model/felrefwake.osdi
 
-.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels duty drawings compensation clean
+.PHONY: all sizing gds model layout_plot wakeup plots test check record mismatch300 crossings model_bias_halved noise en_levels short duty drawings compensation clean
 
 all: sizing gds model
 
@@ -96,6 +96,12 @@ en_levels: gds model
 	mkdir -p doc/runs
 	{ echo "Enable levels recorded by make en_levels: signoff sim design/characterise.toml en_low en_high --corner tt,slow,fast"; \
 	  $(SIGNOFF) sim -j $(JOBS) design/characterise.toml en_low en_high --corner tt,slow,fast --out build/characterise/en_levels; } | tee doc/runs/en_levels.txt
+
+# Record the recovery of vref from a short to either supply
+short: gds model
+	mkdir -p doc/runs
+	{ echo "Output short recorded by make short: signoff sim design/characterise.toml output_short --corner tt,slow,fast"; \
+	  $(SIGNOFF) sim -j $(JOBS) design/characterise.toml output_short --corner tt,slow,fast --out build/characterise/short; } | tee doc/runs/short.txt
 
 # Record the model's supply current against conversion rate, with the macro at 50 kHz
 duty: gds model

@@ -9,6 +9,8 @@ COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)"]
 STEP_COLUMNS = ["time", "v(vdd)", "v(vref)", "v(buffer_out)", "v(xdut.vtop)"]
 GLITCH_COLUMNS = ["time", "v(en)", "v(vref)", "v(xdut.enf)"]
 GLITCH_PULSES = 4
+SHORT_COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)", "v(to_vdd)", "v(to_vss)"]
+SHORT_SPAN = 1e-6
 BAND = 1e-3
 FINAL_SPAN = 2e-6
 GUARD = 20e-9
@@ -273,19 +275,64 @@ def glitch(record):
     return result
 
 
+def short_window(record, column):
+    """(start, end) of the one short that a switch's control column asserts."""
+    times, control = record["time"], record[column]
+    starts, ends = crossings(times, control, 0.5, True), crossings(times, control, 0.5, False)
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
+        raise RecordError(f"{column} must assert exactly one short, it rises {len(starts)} and falls {len(ends)} times")
+    return starts[0], ends[0]
+
+
+def short(record):
+    """vref and the supply current during a short of vref to each supply, and its excursions and recovery after release."""
+    times, vref, supply = record["time"], record["v(vref)"], record["i(vsup)"]
+    found = windows(record)
+    if len(found) != 1:
+        raise RecordError(f"{len(found)} enabled windows, the short record needs exactly one")
+    shorts = sorted([(*short_window(record, "v(to_vdd)"), "short_vdd"), (*short_window(record, "v(to_vss)"), "short_vss")])
+    if shorts[0][0] - FINAL_SPAN < found[0][0]:
+        raise RecordError("no settled time between en rising and the first short")
+    running = mean(times, vref, shorts[0][0] - FINAL_SPAN, shorts[0][0] - GUARD)
+    result = [("vref_running_v", running)]
+    for index, (start, end, name) in enumerate(shorts):
+        stop = shorts[index + 1][0] - GUARD if index + 1 < len(shorts) else found[0][1] - GUARD
+        final = mean(times, vref, stop - FINAL_SPAN, stop)
+        recovery = settling_time(times, vref, end, stop, final)
+
+        # Print failing values unless vref returns to the running value after release
+        good = VREF_LOW <= running <= VREF_HIGH and abs(final - running) <= AGREEMENT * abs(running) and recovery is not None
+
+        # Take the excursions from vref's first pass through its final value, not from the level the short left
+        passed = [time for time in crossings(times, vref, final, True) + crossings(times, vref, final, False) if end <= time <= stop]
+        lowest, highest = final, final
+        if passed:
+            lowest = -peak(times, [-value for value in vref], min(passed), stop)
+            highest = peak(times, vref, min(passed), stop)
+        result += [(f"{name}_vref_v", mean(times, vref, end - SHORT_SPAN, end - GUARD)),
+                   (f"{name}_idd_ua", -mean(times, supply, end - SHORT_SPAN, end - GUARD) * 1e6),
+                   (f"{name}_undershoot_mv", max(final - lowest, 0.0) * 1e3 if good else FAILED_MV),
+                   (f"{name}_overshoot_mv", max(highest - final, 0.0) * 1e3 if good else FAILED_MV),
+                   (f"{name}_recovery_us", recovery * 1e6 if good else FAILED_US)]
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?",
                         help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step, "
-                             "en_glitch.dat with --glitch) in $SIGNOFF_DIR")
+                             "en_glitch.dat with --glitch, output_short.dat with --short) in $SIGNOFF_DIR")
     modes = parser.add_mutually_exclusive_group()
     modes.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
     modes.add_argument("--step", action="store_true", help="measure the response to supply steps")
     modes.add_argument("--glitch", action="store_true", help="measure the response to low pulses on en")
+    modes.add_argument("--short", action="store_true", help="measure the recovery from shorts of vref to either supply")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if arguments.step:
         default, measure, columns = "supply_step.dat", step, STEP_COLUMNS
+    elif arguments.short:
+        default, measure, columns = "output_short.dat", short, SHORT_COLUMNS
     elif arguments.glitch:
         default, measure, columns = "en_glitch.dat", glitch, GLITCH_COLUMNS
     elif arguments.shift:

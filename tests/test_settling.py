@@ -133,6 +133,7 @@ MODES = {
     "long-sleep": (["--shift"], ["long_sleep_shift_us"]),
     "supply-step": (["--step"], ["vref_step_mv"]),
     "en-glitch": (["--glitch"], ["vref_glitch_peak_v"]),
+    "output-short": (["--short"], ["short_vdd_recovery_us"]),
 }
 
 
@@ -330,3 +331,69 @@ def test_glitch_pulse_count_fails(tmp_path):
     with pytest.raises(settling.RecordError):
         glitch_figures(record)
 
+
+def write_short_record(path, after_vdd, after_vss, step=2e-9, stop=70e-6):
+    """A short record: vref at 1.2 V, 1.7 V while shorted to vdd (20 to 25 us), 0.05 V while shorted to vss (45 to 50 us), then after_*(t since release)."""
+    lines = [" ".join(settling.SHORT_COLUMNS)]
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        to_vdd, to_vss = float(20e-6 <= time < 25e-6), float(45e-6 <= time < 50e-6)
+        vref = 1.7 if to_vdd else 0.05 if to_vss else 1.2
+        if 25e-6 <= time < 45e-6:
+            vref = after_vdd(time - 25e-6)
+        elif time >= 50e-6:
+            vref = after_vss(time - 50e-6)
+        supply = 500e-6 if to_vdd or to_vss else 120e-6
+        lines.append(f"{time:.9e} {VDD if time >= 2e-6 else 0.0:.6e} {vref:.9e} {-supply:.6e} {to_vdd:.3f} {to_vss:.3f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def swing(start, extreme, final, edge=0.1e-6, tau=0.2e-6):
+    """From start at release, a straight line to extreme at edge, then a return to final with tau."""
+    return lambda t: start + (extreme - start) * t / edge if t < edge else final + (extreme - final) * math.exp(-(t - edge) / tau)
+
+
+def short_figures(path):
+    return dict(settling.short(settling.read_record(path, settling.SHORT_COLUMNS)))
+
+
+def test_short_known_figures(tmp_path):
+    print("settling: an undershoot to 0.45 V after the short to vdd and an overshoot to 1.25 V after the short to vss")
+    result = short_figures(write_short_record(tmp_path / "output_short.dat", swing(1.7, 0.45, 1.2), swing(0.05, 1.25, 1.2)))
+    assert result["vref_running_v"] == pytest.approx(1.2)
+    assert result["short_vdd_vref_v"] == pytest.approx(1.7)
+    assert result["short_vss_vref_v"] == pytest.approx(0.05)
+    assert result["short_vdd_idd_ua"] == pytest.approx(500)
+    assert result["short_vdd_undershoot_mv"] == pytest.approx(750, rel=1e-3)
+    assert result["short_vdd_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["short_vss_overshoot_mv"] == pytest.approx(50, rel=1e-3)
+    assert result["short_vss_undershoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["short_vdd_recovery_us"] == pytest.approx(0.1 + 0.2 * math.log(750 / 1.2), rel=0.01)
+    assert result["short_vss_recovery_us"] == pytest.approx(0.1 + 0.2 * math.log(50 / 1.2), rel=0.01)
+
+
+def test_short_level_at_release_is_no_excursion(tmp_path):
+    print("settling: vref falling straight from 1.7 V to 1.2 V after release has no overshoot")
+    result = short_figures(write_short_record(tmp_path / "output_short.dat", swing(1.7, 1.7, 1.2, edge=1e-9), swing(0.05, 1.25, 1.2)))
+    assert result["short_vdd_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["short_vdd_undershoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("stuck", ["vdd", "vss"])
+def test_short_without_return_fails(tmp_path, stuck):
+    print(f"settling: vref stuck at 1.1 V after the short to {stuck} must fail that short's figures")
+    after = {"vdd": swing(1.7, 0.45, 1.2), "vss": swing(0.05, 1.25, 1.2)}
+    after[stuck] = flat(1.1)
+    result = short_figures(write_short_record(tmp_path / "output_short.dat", after["vdd"], after["vss"]))
+    assert result[f"short_{stuck}_recovery_us"] == settling.FAILED_US
+    assert result[f"short_{stuck}_undershoot_mv"] == settling.FAILED_MV
+
+
+def test_short_missing_fails(tmp_path):
+    print("settling: a record whose switch never closes must fail")
+    path = write_short_record(tmp_path / "output_short.dat", swing(1.7, 0.45, 1.2), swing(0.05, 1.25, 1.2))
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join([lines[0]] + [" ".join(line.split()[:4] + ["0.000"] + line.split()[5:]) for line in lines[1:] if line]) + "\n")
+    with pytest.raises(settling.RecordError):
+        short_figures(path)
