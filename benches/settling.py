@@ -7,6 +7,10 @@ from pathlib import Path
 
 COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)"]
 STEP_COLUMNS = ["time", "v(vdd)", "v(vref)", "v(buffer_out)", "v(xdut.vtop)"]
+GLITCH_COLUMNS = ["time", "v(en)", "v(vref)", "v(xdut.enf)"]
+GLITCH_PULSES = 4
+SHORT_COLUMNS = ["time", "v(en)", "v(vref)", "i(vsup)", "v(to_vdd)", "v(to_vss)"]
+SHORT_SPAN = 1e-6
 BAND = 1e-3
 FINAL_SPAN = 2e-6
 GUARD = 20e-9
@@ -15,6 +19,8 @@ VREF_LOW, VREF_HIGH = 1.164, 1.236
 LOAD_OHMS = 20e3
 FAILED_US = 1000.0
 FAILED_MV = 1000.0
+FAILED_V = 1000.0
+FAILED_NS = 1e6
 STEP_LEAST = 0.05
 BEFORE_SPAN = 1e-6
 
@@ -230,17 +236,109 @@ def step(record):
     return result
 
 
+def glitch(record):
+    """Peak, lowest value and recovery of vref after each low pulse on en, and the filtered enable's delays."""
+    times, enable, vref, filtered = record["time"], record["v(en)"], record["v(vref)"], record["v(xdut.enf)"]
+    found = windows(record)
+    if len(found) != GLITCH_PULSES + 1:
+        raise RecordError(f"{len(found) - 1} low pulses on en, the glitch record needs {GLITCH_PULSES}")
+    level = max(enable) / 2
+    spans = [(start, end - GUARD) for start, end in found]
+    ends = [mean(times, vref, end - FINAL_SPAN, end) for _, end in spans]
+    first = ends[0]
+
+    # Hold the running output before the first pulse to the output window and to its own band
+    good = VREF_LOW <= first <= VREF_HIGH and settling_time(times, vref, *spans[0], first) is not None
+    result, peaks, recoveries = [], [], []
+    for (_, low_from), (low_to, _), (_, end), final in zip(found, found[1:], spans[1:], ends[1:]):
+        label = f"{round((low_to - low_from) * 1e9):d}ns"
+
+        # Take the peak and the dip from en falling, and the recovery from en rising
+        peaks.append(peak(times, vref, low_from, end))
+        lowest = -peak(times, [-value for value in vref], low_from, end)
+        recovery = settling_time(times, vref, low_to, end, final)
+        inside = VREF_LOW <= final <= VREF_HIGH and abs(final - first) <= AGREEMENT * abs(first)
+        recoveries.append(recovery if inside else None)
+        good = good and recoveries[-1] is not None
+        enable_lowest = -peak(times, [-value for value in filtered], low_from, end)
+        result += [(f"vref_glitch_peak_{label}_v", peaks[-1]),
+                   (f"vref_glitch_low_{label}_v", lowest),
+                   (f"vref_glitch_recovery_{label}_us", FAILED_US if recoveries[-1] is None else recoveries[-1] * 1e6),
+                   (f"enf_glitch_low_{label}_v", enable_lowest)]
+
+    # Print failing figures unless vref returns to the running value after every pulse
+    result.append(("vref_glitch_peak_v", max(peaks) if good else FAILED_V))
+    result.append(("vref_glitch_recovery_us", max(recoveries) * 1e6 if good else FAILED_US))
+
+    # Time the filtered enable against the pin on the last, longest pulse
+    low_from, low_to = found[-2][1], found[-1][0]
+    falls = [time for time in crossings(times, filtered, level, False) if low_from < time < low_to]
+    rises = [time for time in crossings(times, filtered, level, True) if low_to < time < found[-1][1]]
+    result.append(("enf_fall_delay_ns", (falls[0] - low_from) * 1e9 if falls else FAILED_NS))
+    result.append(("enf_rise_delay_ns", (rises[0] - low_to) * 1e9 if rises else FAILED_NS))
+    return result
+
+
+def short_window(record, column):
+    """(start, end) of the one short that a switch's control column asserts."""
+    times, control = record["time"], record[column]
+    starts, ends = crossings(times, control, 0.5, True), crossings(times, control, 0.5, False)
+    if len(starts) != 1 or len(ends) != 1 or not starts[0] < ends[0]:
+        raise RecordError(f"{column} must assert exactly one short, it rises {len(starts)} and falls {len(ends)} times")
+    return starts[0], ends[0]
+
+
+def short(record):
+    """vref and the supply current during a short of vref to each supply, and its excursions and recovery after release."""
+    times, vref, supply = record["time"], record["v(vref)"], record["i(vsup)"]
+    found = windows(record)
+    if len(found) != 1:
+        raise RecordError(f"{len(found)} enabled windows, the short record needs exactly one")
+    shorts = sorted([(*short_window(record, "v(to_vdd)"), "short_vdd"), (*short_window(record, "v(to_vss)"), "short_vss")])
+    if shorts[0][0] - FINAL_SPAN < found[0][0]:
+        raise RecordError("no settled time between en rising and the first short")
+    running = mean(times, vref, shorts[0][0] - FINAL_SPAN, shorts[0][0] - GUARD)
+    result = [("vref_running_v", running)]
+    for index, (start, end, name) in enumerate(shorts):
+        stop = shorts[index + 1][0] - GUARD if index + 1 < len(shorts) else found[0][1] - GUARD
+        final = mean(times, vref, stop - FINAL_SPAN, stop)
+        recovery = settling_time(times, vref, end, stop, final)
+
+        # Print failing values unless vref returns to the running value after release
+        good = VREF_LOW <= running <= VREF_HIGH and abs(final - running) <= AGREEMENT * abs(running) and recovery is not None
+
+        # Take the excursions from vref's first pass through its final value, not from the level the short left
+        passed = [time for time in crossings(times, vref, final, True) + crossings(times, vref, final, False) if end <= time <= stop]
+        lowest, highest = final, final
+        if passed:
+            lowest = -peak(times, [-value for value in vref], min(passed), stop)
+            highest = peak(times, vref, min(passed), stop)
+        result += [(f"{name}_vref_v", mean(times, vref, end - SHORT_SPAN, end - GUARD)),
+                   (f"{name}_idd_ua", -mean(times, supply, end - SHORT_SPAN, end - GUARD) * 1e6),
+                   (f"{name}_undershoot_mv", max(final - lowest, 0.0) * 1e3 if good else FAILED_MV),
+                   (f"{name}_overshoot_mv", max(highest - final, 0.0) * 1e3 if good else FAILED_MV),
+                   (f"{name}_recovery_us", recovery * 1e6 if good else FAILED_US)]
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?",
-                        help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step) in $SIGNOFF_DIR")
+                        help="the record, by default wakeup.dat (long_sleep.dat with --shift, supply_step.dat with --step, "
+                             "en_glitch.dat with --glitch, output_short.dat with --short) in $SIGNOFF_DIR")
     modes = parser.add_mutually_exclusive_group()
     modes.add_argument("--shift", action="store_true", help="compare a wake-up after 1 ms of sleep with the first")
     modes.add_argument("--step", action="store_true", help="measure the response to supply steps")
+    modes.add_argument("--glitch", action="store_true", help="measure the response to low pulses on en")
+    modes.add_argument("--short", action="store_true", help="measure the recovery from shorts of vref to either supply")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if arguments.step:
         default, measure, columns = "supply_step.dat", step, STEP_COLUMNS
+    elif arguments.short:
+        default, measure, columns = "output_short.dat", short, SHORT_COLUMNS
+    elif arguments.glitch:
+        default, measure, columns = "en_glitch.dat", glitch, GLITCH_COLUMNS
     elif arguments.shift:
         default, measure, columns = "long_sleep.dat", shift, COLUMNS
     else:
