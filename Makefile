@@ -150,14 +150,18 @@ drawings: all
 	  $(SIGNOFF) sim -j $(JOBS) signoff/felrefwake.toml $(DRAWING_BENCHES) --corner tt --schematic --out build/drawings/schematic; } | tee doc/runs/drawings.txt
 
 # Compare both amplifiers' indirect compensation with the Miller design before it, the last landed
-# tree without it, at the sign-off corners; the older tree gets this tree's supply-step bench. The
-# verdict of signoff sim is ignored, because it judges the tt-only supply_current row at every corner.
+# tree without it, at the sign-off corners. The older tree gets the supply-step bench as it was written
+# for the indirect compensation, before fw_bias gained its filtered enable port, and this tree's
+# measurement script. The verdict of signoff sim is ignored, because it judges the tt-only
+# supply_current row at every corner.
 MILLER ?= 361c002
+STEP_BENCH ?= ddf23ce
 COMPENSATION_BENCHES := supply_step psrr core_loop buffer_loop wakeup
 compensation: all
 	rm -rf build/miller && mkdir -p build/miller doc/runs
 	git archive $(MILLER) | tar -x -C build/miller
-	cp benches/supply_step.sp benches/settling.py build/miller/benches/
+	cp benches/settling.py build/miller/benches/
+	git show $(STEP_BENCH):benches/supply_step.sp > build/miller/benches/supply_step.sp
 	cp signoff/felrefwake.toml build/miller/signoff/
 	$(MAKE) -C build/miller gds model
 	-{ echo "Indirect compensation against the Miller design, recorded by make compensation at tt, slow and fast"; \

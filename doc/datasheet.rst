@@ -37,7 +37,7 @@ Pins
      - substrate and PNP collectors
    * - en
      - input
-     - high runs the reference, low powers it down (levels below)
+     - high runs the reference, low powers it down (levels and filter below)
    * - trim5 to trim0
      - input
      - trim code, trim5 the most significant bit; 32 is the untrimmed midpoint
@@ -98,9 +98,9 @@ The corners of every table below are:
 Electrical characteristics
 --------------------------
 
-Source: extracted core, ``make record``, except the model's wake-up time, which
-``make duty`` prints (``doc/runs/duty.txt``) from the same simulations as the model
-bench. The power-down current is taken at 125 C at every corner.
+Source: extracted core, ``make record``; the model's wake-up time and the enabled
+current at slow and fast are printed in the log of its model bench. The power-down
+current is taken at 125 C at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +117,24 @@ bench. The power-down current is taken at 125 C at every corner.
      - 1.1967
    * - Wake-up to 0.1 %, worst of 20 us and 2 us of sleep (us)
      - at most 10
-     - 3.41
-     - 5.41
-     - 2.90
+     - 2.45
+     - 4.12
+     - 2.22
    * - Peak of vref during wake-up (V)
      - at most 1.236
-     - 1.2013
+     - 1.2014
      - 1.1973
-     - 1.2003
+     - 1.2020
+   * - Peak of vtop inside the macro during wake-up (V)
+     - at most 1.272
+     - 1.2433
+     - 1.2316
+     - 1.2424
+   * - Peak of vref after low pulses on en of 5 ns to 1 us while running (V)
+     - at most 1.236
+     - 1.2025
+     - 1.1973
+     - 1.2158
    * - Box drift, -40 to 125 C (ppm/C)
      - at most 60
      - 24.4
@@ -134,37 +144,37 @@ bench. The power-down current is taken at 125 C at every corner.
      - at least 50
      - 64.1
      - 59.7
-     - 78.1
+     - 78.8
    * - Supply rejection at 100 kHz (dB)
      - stretch goal 35
-     - 42.6
-     - 40.7
-     - 47.4
+     - 43.1
+     - 41.1
+     - 48.0
    * - Largest move of vref after a 100 mV supply step in 10 ns, down or up (mV)
      - at most 20
-     - 8.1
+     - 8.2
      - 6.8
      - 9.7
    * - Time from that step until vref stays within 0.1 % (us)
      - at most 1
-     - 0.94
-     - 0.96
-     - 0.84
+     - 0.95
+     - 0.98
+     - 0.85
    * - Power-down current at 125 C (nA)
      - at most 200
-     - 5.39
-     - 5.04
      - 6.03
+     - 5.63
+     - 6.81
    * - Enabled current less the 60 uA load current (uA)
      - at most 80 at tt
-     - 61.6
-     - 42.0
-     - 93.3
+     - 63.3
+     - 43.4
+     - 95.1
    * - Error amplifier loop phase margin (deg)
      - at least 45
-     - 61.6
-     - 67.3
-     - 54.7
+     - 61.4
+     - 67.1
+     - 54.4
    * - Buffer phase margin (deg)
      - at least 45
      - 67.6
@@ -172,20 +182,20 @@ bench. The power-down current is taken at 125 C at every corner.
      - 61.9
    * - Model wake-up (us), source: model
      -
-     - 3.48
-     - 4.58
-     - 3.16
+     - 2.47
+     - 4.09
+     - 2.23
    * - Model wake-up against the transistors (%), source: model and extracted core
      - at most 20
-     - 1.9
-     - 15.3
-     - 9.1
+     - 0.66
+     - 0.81
+     - 0.48
 
 The enabled current at slow and fast comes from the macro's wake-up that the
-model bench simulates at each corner (printed as idd_on_ua in
-``doc/runs/duty.txt``). It follows the constant-gm bias, which rises
-with the resistor and transistor corners, so expect about 1.5 times the typical
-current at fast and 0.7 times at slow. The limit is specified at tt alone.
+model bench simulates at each corner (printed as idd_on_ua). It follows the
+constant-gm bias, which rises with the resistor and transistor corners, so expect
+about 1.5 times the typical current at fast and 0.7 times at slow. The limit is
+specified at tt alone.
 
 Output mismatch, before trim, at tt and 27 C (source: extracted core):
 
@@ -197,10 +207,10 @@ Output mismatch, before trim, at tt and 27 C (source: extracted core):
      - Sigma (mV)
    * - ``make record``
      - 30
-     - 5.24
+     - 5.66
    * - ``make mismatch300``, recorded in ``doc/runs/mismatch_300.txt``
      - 300
-     - 5.47
+     - 4.92
 
 The trim (below) removes this error at test.
 
@@ -241,34 +251,34 @@ steps on each mismatch sample with the step measured on the sample:
      - fast
    * - Trimmed vref at 27 C, every one of 30 mismatch samples (V)
      - 1.1988 to 1.2012
-     - 1.19948 to 1.20046
+     - 1.19946 to 1.20048
      -
      -
    * - Largest trimmed error over the 30 samples (mV)
      -
-     - 0.52
+     - 0.54
      -
      -
    * - Untrimmed vref over the same samples (V)
      -
-     - 1.1893 to 1.2110
+     - 1.1880 to 1.2130
      -
      -
    * - Codes chosen over the same samples
      -
-     - 22 to 42
+     - 20 to 43
      -
      -
    * - Step measured from codes 0 and 63 (mV)
      -
-     - 1.057 to 1.083
+     - 1.060 to 1.080
      -
      -
    * - 1.2 V less vref at code 0 (mV)
      - at least 20
      - 33.2
      - 36.8
-     - 37.4
+     - 37.5
    * - vref at code 63 less 1.2 V (mV)
      - at least 20
      - 34.3
@@ -281,9 +291,9 @@ steps on each mismatch sample with the step measured on the sample:
      - 25.1
    * - Power-down current at codes 0 and 63, 125 C (nA)
      - at most 200
-     - 5.39
-     - 5.04
      - 6.03
+     - 5.63
+     - 6.81
 
 The trimmed error stays within about half a step, well inside the 0.1 % window. The range, about 33 mV each way at tt, is six times the
 untrimmed sigma.
@@ -305,9 +315,9 @@ step of the supply, allow 1 us before you sample (see Supply steps).
 
 The sequence is the same every time, because power-down clamps every
 high-impedance node. The block benches give its steps at each corner (source:
-extracted core, block benches bias_start and core_start as the model runs them,
-printed in ``doc/runs/duty.txt``; the last row is the wakeup bench of ``make
-record``):
+extracted core, block benches bias_start and core_start as the model bench of
+``make record`` runs them, printed in its log; the last row is the wakeup bench of
+``make record``):
 
 .. list-table::
    :header-rows: 1
@@ -317,21 +327,25 @@ record``):
      - slow
      - fast
    * - Bias current within 1 % of final (us)
-     - 1.03
-     - 1.29
-     - 0.82
+     - 1.04
+     - 1.31
+     - 0.83
    * - Core start-up lets go of the output stage (us)
-     - 2.05
-     - 2.90
-     - 1.57
+     - 0.97
+     - 1.33
+     - 0.88
    * - vtop at that moment (V)
+     - 0.84
+     - 0.77
      - 0.89
-     - 0.86
-     - 1.01
+   * - Selected tap (vsel) within 0.1 % (us)
+     - 2.43
+     - 4.05
+     - 2.20
    * - vref within 0.1 % (us)
-     - 3.41
-     - 5.41
-     - 2.90
+     - 2.45
+     - 4.12
+     - 2.22
 
 The wake-up runs in four steps. When en rises, a boost in the error amplifier
 pulls the gate line of its PMOS sources (pbias, about 6 pF) down with some tens of
@@ -358,11 +372,17 @@ at -40 C and 125 C).
 .. image:: plots/wakeup.png
 
 Source: extracted core, ``make plots``. vref stays below 1.236 V at every corner
-and crossing while it settles (1.2013 V at worst, at tt in ``make record``; at
-most 1.2000 V at the crossings in ``doc/runs/crossings.txt``), and dips at most
-2 mV below vss before it rises. Inside the macro, vtop overshoots before the buffer
-is up: it peaks at 1.2407 / 1.2732 / 1.2641 V at tt / slow / fast and at up to
-1.3479 V at ff, 1.98 V, 125 C with high passives, which vref does not see.
+and crossing while it settles (1.2020 V at worst, at fast in ``make record``;
+at most 1.2052 V at the crossings and at sf and fs in ``doc/runs/crossings.txt``). Inside
+the macro, vtop rises ahead of the buffer and peaks at 1.2433 / 1.2316 / 1.2424 V at
+tt / slow / fast (own row vtop_peak, at most 1.272 V, the level at which the
+divided output would reach 1.236 V). Over 20 mismatch samples the wake-up takes
+3.86 to 4.73 us at slow, 2.11 to 2.35 us at fast and 2.68 to 2.94 us at ff, 1.62 V,
+125 C, and vtop peaks at up to 1.2426, 1.2530 and 1.2586 V there (``make
+wakeup_mismatch``, ``doc/runs/wakeup_mismatch.txt``). At fs, 1.98 V, 125 C with low
+passives vtop peaks at 1.3585 V, because the pair's gates still lag when the
+start-up lets go and the amplifier does not yet move g2 (``doc/runs/crossings.txt``;
+vref peaks at 1.2043 V there).
 
 Duty-cycled supply current
 --------------------------
@@ -386,43 +406,43 @@ Source: model, ``make duty`` (``doc/runs/duty.txt``), with the macro at 50 kHz
      - slow
      - fast
    * - en high for (us)
-     - 8.48
-     - 9.58
-     - 8.16
+     - 7.47
+     - 9.09
+     - 7.23
    * - 1 kHz
-     - 0.90
-     - 0.79
-     - 1.15
+     - 0.85
+     - 0.84
+     - 1.06
    * - 2 kHz
-     - 1.79
-     - 1.58
-     - 2.30
+     - 1.70
+     - 1.69
+     - 2.11
    * - 5 kHz
-     - 4.48
-     - 3.95
-     - 5.73
+     - 4.25
+     - 4.21
+     - 5.27
    * - 10 kHz
-     - 8.96
-     - 7.89
-     - 11.5
+     - 8.50
+     - 8.42
+     - 10.5
    * - 20 kHz
-     - 17.9
-     - 15.8
-     - 22.9
+     - 17.0
+     - 16.8
+     - 21.1
    * - 50 kHz
-     - 44.8
-     - 39.5
-     - 57.3
+     - 42.5
+     - 42.1
+     - 52.7
    * - 50 kHz, extracted core
-     - 42.0
-     - 34.8
-     - 55.8
+     - 40.8
+     - 38.7
+     - 52.2
    * - model against extracted core at 50 kHz
-     - +6.7 %
-     - +13.5 %
-     - +2.7 %
+     - +4.1 %
+     - +8.8 %
+     - +1.0 %
 
-The current scales with the rate, because the power-down current (0.5 to 6.0 nA at
+The current scales with the rate, because the power-down current (0.6 to 6.8 nA at
 the corner's own temperature) is under 0.5 % of the average even at 1 kHz. A
 shorter conversion window saves current in proportion: each microsecond of ``en``
 high costs about 0.12 uA per kHz of conversion rate at tt, load included.
@@ -452,12 +472,12 @@ at the running operating point with the 5 pF and 20 kOhm load.
      - 1,523
    * - Density at 100 kHz (nV/sqrt(Hz))
      - 721
-     - 673
+     - 674
      - 785
    * - Integrated, 10 Hz to 1 MHz (uV rms)
-     - 705
-     - 594
-     - 848
+     - 708
+     - 597
+     - 853
    * - Share of the 0.1 % settling band (1.2 mV)
      - 59 %
      - 50 %
@@ -476,24 +496,24 @@ checks that they add up to the total):
      - fast
    * - Error amplifier, less its input pair
      - 44.3 %
-     - 46.0 %
-     - 42.9 %
+     - 45.9 %
+     - 42.8 %
    * - Input pair (in the core)
-     - 23.2 %
+     - 23.1 %
      - 20.4 %
-     - 25.4 %
+     - 25.3 %
    * - Core resistors
      - 20.8 %
      - 18.9 %
-     - 22.2 %
+     - 22.1 %
    * - Core PNPs
-     - 5.7 %
-     - 6.7 %
+     - 5.6 %
+     - 6.6 %
      - 4.8 %
    * - Bias generator
-     - 4.1 %
-     - 6.0 %
-     - 3.1 %
+     - 4.4 %
+     - 6.2 %
+     - 3.4 %
    * - Output buffer
      - 1.3 %
      - 1.4 %
@@ -511,7 +531,7 @@ The largest single devices at tt are Q1 and the four units of the error
 amplifier's NMOS mirror (xmn5a to xmn5d), 3.5 % each. With the indirect
 compensation the integrated noise rose from 657 / 539 / 816 uV rms, the record of
 ``make noise`` on the Miller design (tree 361c002); the cause has not been
-traced. The noise bandwidth is the core loop's,
+traced. The wake-up rework left it within 5 uV rms. The noise bandwidth is the core loop's,
 which the wake-up needs, so no filter is placed after the core.
 
 Note that the noise is large against the settling band. Flicker noise
@@ -532,10 +552,10 @@ Temperature and supply
 Source: extracted core, ``make plots``. The output curvature peaks near 45 C. The
 supply rejection is 60 to 78 dB at low frequency. It holds to 4 to 13 kHz, falls
 by about 20 dB a decade above that, following the core loop's gain, and reaches
-42.6 / 40.7 / 47.4 dB at 100 kHz at tt / slow / fast (``make record``). It is
+43.1 / 41.1 / 48.0 dB at 100 kHz at tt / slow / fast (``make record``). It is
 least, 14 to 17 dB, near 1 MHz, above the core loop's crossover (350 to 590 kHz),
-and rises again to 25 to 33 dB towards 10 MHz. At the corner crossings the 100 kHz
-figure is 35.7 to 40.0 dB, but 33.6 dB at ff, 1.62 V, 125 C
+and rises again to 25 to 33 dB towards 10 MHz. At the corner crossings and at sf
+and fs the 100 kHz figure is 35.5 to 47.6 dB, but 33.4 dB at ff, 1.62 V, 125 C
 (``doc/runs/crossings.txt``).
 
 Supply steps
@@ -560,17 +580,17 @@ run's logs and in ``doc/runs/compensation.txt``), plot by ``make plots``:
      - fast
    * - Largest move of vref (mV)
      - at most 20
-     - 8.1
+     - 8.2
      - 6.8
      - 9.7
    * - Until vref stays within 0.1 % (us)
      - at most 1
-     - 0.94
-     - 0.96
-     - 0.84
+     - 0.95
+     - 0.98
+     - 0.85
    * - Largest move of the buffer alone (mV)
      -
-     - 4.3
+     - 4.4
      - 4.5
      - 4.2
    * - Until the buffer alone stays within 0.1 % (us)
@@ -580,9 +600,9 @@ run's logs and in ``doc/runs/compensation.txt``), plot by ``make plots``:
      - 0.04
    * - Largest move of vtop, the core's output (mV)
      -
-     - 15.3
-     - 15.1
-     - 15.7
+     - 14.9
+     - 14.7
+     - 15.5
 
 Both amplifiers are compensated indirectly: each one's compensation capacitor
 returns from its output into the source of its NMOS cascode, so the gate of its
@@ -590,8 +610,8 @@ PMOS output stage is free to follow the supply, and a capacitor from that gate t
 vdd makes it do so. The buffer's share is a spike of about 4 mV that is gone in 50
 ns. What remains is the core's: vtop moves by about 15 mV and the core loop, with
 its crossover of 350 to 590 kHz, takes it back in band in under 1 us. At the
-corner crossings the move is at most 10.0 mV and the return at most 0.96 us
-(``doc/runs/crossings.txt``). On the Miller design before it (tree 361c002, with
+corner crossings and at sf and fs the move is at most 11.7 mV and the return at
+most 0.98 us (``doc/runs/crossings.txt``). On the Miller design before it (tree 361c002, with
 the same bench) the same step moved vref by 78.6 to 87.8 mV and took 1.04 to 1.61
 us to return (``make compensation``, ``doc/runs/compensation.txt``).
 
@@ -605,12 +625,25 @@ Power-down and the enable input
 With en low every bias line is clamped, vtop and vref are pulled to vss, and the
 start-up gate and every node of the trim selector are held at vss. The power-down
 bench wakes the macro for 40 us, then checks sleep after aborted wake-ups (en high
-for 0.3 to 2.0 us) and after a supply ramp with en low. The worst case is 6.0 nA at
-fast and 125 C, at code 32 and at codes 0 and 63 alike (source: extracted core,
-``make record``).
+for 0.3 to 2.0 us) and after a supply ramp with en low. The worst case is 6.8
+nA at fast and 125 C, at code 32 and at codes 0 and 63 alike (source: extracted
+core, ``make record``).
 
-The enable inverter leaks when en is held above ground, and the en-gated PMOS
-clamps leak when en is held below vdd. Source: extracted core, ``make en_levels``
+en is filtered before it reaches the power-down clamps. en must stay low for
+about 50 ns (fast) to 100 ns (slow) before the macro powers down, so a low glitch
+of 20 ns or less is ignored and vref does not move. Once powered down, the macro
+stays down for at least 0.26 us (fast) to 0.81 us (slow), so that every clamp
+completes, and if en returns high sooner the wake-up starts when that time ends.
+A rising en reaches the clamps after 6 to 16 ns, which adds the same to the
+wake-up. The filter draws no current while en is steady. To power the macro down,
+hold en low for at least 200 ns. The en_glitch bench drives low pulses of 5
+ns, 20 ns, 200 ns and 1 us while the macro runs; vref peaks at 1.2025 / 1.1973 / 1.2158 V at tt /
+slow / fast after them (own row en_glitch_peak, at most 1.236 V, ``make record``),
+and after the 5 and 20 ns pulses it never leaves its 0.1 % band.
+
+The en pin drives one CMOS inverter, which leaks when en is held above ground,
+while the clamps see the filtered level at full swing. Source: extracted core,
+``make en_levels``
 (``doc/runs/en_levels.txt``); the power-down current is taken at 125 C at every
 corner.
 
@@ -622,40 +655,52 @@ corner.
      - slow (nA)
      - fast (nA)
    * - 0 V
-     - 5.4
-     - 5.0
      - 6.0
+     - 5.6
+     - 6.8
    * - 0.2 V
-     - 7.1
-     - 5.5
-     - 12.4
+     - 6.6
+     - 5.7
+     - 10.0
    * - 0.3 V
-     - 17.2
-     - 8.5
-     - 42.3
+     - 10.1
+     - 6.0
+     - 27.9
    * - 0.4 V (outside the low level)
-     - 81.4
-     - 32.3
-     - 202.0
+     - 35.6
+     - 9.5
+     - 138.4
 
-.. list-table::
-   :header-rows: 1
+With en driven to vdd - 0.18 V or vdd - 0.36 V while running, the en_high bench
+prints a vref shift of 0.000 mV at every corner, because only the input inverter
+sees the pin.
 
-   * - en driven to
-     - tt, vref shift (mV)
-     - slow, vref shift (mV)
-     - fast, vref shift (mV)
-   * - vdd - 0.18 V
-     - 0.000
-     - -0.001
-     - -0.016
-   * - vdd - 0.36 V
-     - -0.002
-     - 0.000
-     - -0.675
+Drive ``en`` from a gate on the same vdd. At 0.4 V the input inverter's NMOS
+carries most of the 138 nA at fast, so hold en below 0.3 V while asleep.
 
-Drive ``en`` from a gate on the same vdd. At 0.4 V the inverter's NMOS carries
-almost all of the 200 nA at fast, so hold en below 0.3 V while asleep.
+Supply ramps and output shorts
+------------------------------
+
+With en tied to vdd, both self-biased loops start on a supply ramp. On a 1 us
+ramp vref stays within its window once it has entered it, at every corner and
+crossing (rows core_start_fast and core_start_slow, ``make record`` and ``make
+crossings``). On a 1 ms ramp vref rises above 1.236 V while vdd passes about 1.3
+to 1.4 V, which is below the supply range: 1.2366 V at tt (vdd 1.31 V), 1.2594 V at
+sf, 1.8 V, 27 C (vdd 1.35 V) and 1.2442 V at ss with low passives, -40 C (vdd
+1.34 V). At slow and fast and at the other crossings it stays at or below 1.2129 V
+(``make record``, ``make crossings``). Once vdd is inside its range,
+vref is inside its window. If your load cannot accept this, hold en low until vdd
+has reached 1.62 V. The ramp benches print the peak of vref and the supply at that
+moment.
+
+Shorted to vdd through 1 kOhm while running, vref is pulled to 1.71 / 1.54 / 1.88 V
+at tt / slow / fast. After the short is released it falls to 0.67 / 0.54 / 0.74 V
+and is back within 0.1 % after 0.76 / 0.62 / 0.74 us. Shorted to vss through 1
+kOhm, the buffer holds vref at 1.19 / 1.03 / 1.20 V and the supply draws 1.31 /
+1.13 / 1.35 mA. After release vref overshoots to 1.77 / 1.59 / 1.94 V and is back
+within 0.1 % after 0.65 / 0.71 / 0.55 us (source: extracted core, ``make short``,
+``doc/runs/short.txt``). Neither short harms the macro, and no state is left
+behind.
 
 Behavioural model
 -----------------
@@ -704,7 +749,9 @@ model does not include noise, the supply rejection, drift, the buffer's input ra
 or its slew, so use it for timing and current, and the transistors for accuracy.
 
 With the bias current halved in a copy (``make model_bias_halved``,
-``doc/runs/model_bias_halved.txt``), @@HALVED@@
+``doc/runs/model_bias_halved.txt``), the transistors slow from 2.45 to 4.69 us at tt
+and the model from 2.47 to 4.63 us (1.2 %), with the start-up letting go at
+0.84 V, so the model follows a change in the circuit rather than a fitted number.
 
 Drawn core
 ----------
@@ -825,38 +872,44 @@ also run on this tree with fw_core as its schematic:
      - Schematic core, code 32
    * - Wake-up (us)
      - 3.96
-     - 3.41
-     - 3.37
+     - 2.45
+     - 2.93
    * - Box drift (ppm/C)
      - 24.43
      - 24.42
      - 24.42
    * - Mismatch sigma, 30 samples (mV)
      - 4.75
-     - 5.24
-     - 5.38
+     - 5.66
+     - 6.11
 
-The first drawing's tree also has the Miller-compensated amplifiers, so its
-wake-up is not comparable with this tree's; the drawing's own wiring capacitance
-adds 0.04 us to the schematic core's. A 30-sample sigma scatters by about 13 % (one
-standard error), so the mismatch column differs within that scatter. The
-300-sample runs give 5.47 mV here and gave 5.35 mV on the first drawing.
+The first drawing's tree also has the Miller-compensated amplifiers and the old
+start-up, so its wake-up is not comparable with this tree's. With the schematic
+core the start-up also engages twice at tt, and the wake-up ends 0.48 us later in
+the last approach to the 0.1 % band; that difference has not been traced. A
+30-sample sigma scatters by about 13 % (one standard error), so the mismatch
+column differs within about two standard errors. The 300-sample runs give
+4.92 mV here and gave 5.35 mV on the first drawing.
 
 Corner crossings
 ----------------
 
-Each bench was also run once outside CI on the extracted core at ff with low
-passives, 1.62 V and 125 C, at ss with high passives, 1.62 V and 125 C, and with
-passives against transistors (ss with low passives at -40 C, ff with high passives
-at 125 C). The trim bench and the supply-step bench ran there too, without
-mismatch. Every binding row and every own row stayed met: the loop margins are at
-least 54.8 deg (core) and 61.4 deg (buffer), a 100 mV step moves vref by at most
-10.0 mV and it is back in band within 0.96 us, and the trim range kept at least
-29.7 mV each way. The enabled current, specified at tt alone, is 86 uA at ff, 1.62
-V, 125 C, and the stretch row psrr_100khz is 33.6 dB there, short of its 35 dB. The
-first run of these crossings with the trim found vref peaking at 1.268 V at ss
-with low passives, which the capacitor on vsel holds: the peak is now at most
-1.2000 V. The record is ``doc/runs/crossings.txt`` (``make crossings``).
+Each bench was also run once outside CI on the extracted core at four crossings
+(ff with low passives, 1.62 V, 125 C; ss with high passives, 1.62 V, 125 C; ss with
+low passives at -40 C; ff with high passives at 125 C) and at the skewed processes
+sf and fs (1.8 V and 27 C; sf at 1.62 V and -40 C with high passives; fs at 1.98 V
+and 125 C with low passives), without mismatch. The core start-up bench and the
+model bench ran there too. Every binding row and every own row stayed met except
+one: the loop margins are at least 53.4 deg (core) and 61.4 deg (buffer), a 100 mV
+step moves vref by at most 11.7 mV and it is back in band within 0.98 us, the
+trim range kept at least 27.2 mV each way, vref peaks at most at 1.2052 V during
+a wake-up, the start-up lets go at 0.81 to 0.96 V, and the model's wake-up is
+within 5.0 % of the transistors' (4.95 % at sf, 1.8 V, 27 C). The miss is vtop's
+peak at fs, 1.98 V, 125 C with low passives, 1.3585 V against the own row's
+1.272 V (see Wake-up and conversion timing). The enabled current, specified at tt
+alone, is 87 uA at ff, 1.62 V, 125 C and 96 uA at fs, 1.98 V, 125 C, and the
+stretch row psrr_100khz is 33.4 dB at ff, 1.62 V, 125 C, short of its 35 dB. The
+record is ``doc/runs/crossings.txt`` (``make crossings``).
 
 Not yet characterised
 ---------------------
@@ -870,4 +923,3 @@ Not yet characterised
 - Noise above 1 MHz and its effect on a sampling converter's input.
 - Load and line regulation away from the 5 pF and 20 kOhm load and the three
   corner supplies.
-- The model away from the three corners.

@@ -272,7 +272,9 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        below 85 %, and the model bench accepts a release anywhere above 0 V,
        past vtop's final value too.
      - core_start at tt / slow / fast (``make record``) and at the four
-       crossings and sf and fs (``make crossings``): @@R51@@
+       crossings and sf and fs (``make crossings``): vtop at the release is 0.84 / 0.77 / 0.89 V at tt / slow /
+       fast (printed by the model bench of ``make record``) and 0.81 to 0.96 V at
+       the crossings and at sf and fs, where the model bench runs to its end.
    * - R5-2
      - Wiring resistance sat in the low-value arms of the first drawing (R1 and
        each tap are 21.2 kOhm). Against ideal wiring vbg moved by -1.05 /
@@ -373,10 +375,11 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        charge at release was tried and made the wake-up slower, because after
        the release the pair's gates settle through the sense taps while the tail
        follows them (Design failures). The 4.0 us target at slow is not met.
-     - The wakeup row at every corner, @@R511A@@ (``make record``), and the
+     - The wakeup row at every corner, 2.45 / 4.12 / 2.22 us at tt / slow / fast (``make record``), and the
        20-sample runs at slow, fast and ff, 1.62 V, 125 C (``make
-       wakeup_mismatch``, ``doc/runs/wakeup_mismatch.txt``): @@R511B@@. The
-       target stays on the pending list (r5_wakeup).
+       wakeup_mismatch``, ``doc/runs/wakeup_mismatch.txt``): 3.86 to 4.73 us at slow, 2.11 to 2.35 us at fast and
+       2.68 to 2.94 us at ff, 1.62 V, 125 C, against 6.04 us at slow before. The
+       target stays on the pending list (wakeup_slow_target).
    * - R5-12
      - The output noise is flat at 0.72 uV/rtHz to 700 kHz, 726 uV rms from 10 Hz
        to 1 MHz at tt, so a single sample of vref lies outside the 0.1 % band
@@ -400,40 +403,56 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        is in Design failures.
      - Own rows supply_step_excursion (at most 20 mV) and supply_step_recovery
        (at most 1 us) at every corner on the supply-step bench, which steps vdd
-       100 mV in 10 ns and back: 8.1 / 6.8 / 9.7 mV and 0.94 / 0.96 / 0.84 us at
+       100 mV in 10 ns and back: 8.2 / 6.8 / 9.7 mV and 0.95 / 0.98 / 0.85 us at
        tt / slow / fast (``make record``), against 83.0 / 87.8 / 78.6 mV and
        1.04 / 1.61 / 1.27 us on the Miller design with the same bench. vtop moves
-       15.3 / 15.1 / 15.7 mV, against 222 / 213 / 227 mV before
-       (``doc/runs/compensation.txt``). At the crossings the rows give at most
-       10.0 mV and 0.96 us (``doc/runs/crossings.txt``).
+       14.9 / 14.7 / 15.5 mV, against 222 / 213 / 227 mV before
+       (``doc/runs/compensation.txt``). At the crossings and at sf and fs the rows
+       give at most 11.7 mV and 0.98 us (``doc/runs/crossings.txt``).
    * - R5-14
      - A 5 to 10 ns low glitch on en while running drops vref to 0.19 to 0.66 V,
        and the re-wake overshoots to 1.2436 V on one of five mismatch samples at
        fast.
      - medium
-     - @@R514FIX@@
-     - Own row en_glitch_peak on the en_glitch bench at every corner: @@R514COV@@
+     - A filter in fw_bias: an RC delay on the falling edge of en
+       with a Schmitt trigger, so a low shorter than about 50 ns (fast) to 100
+       ns (slow) is ignored, and a timer that holds every power-down for at
+       least 0.26 to 0.81 us so the loops never come back half clamped. The
+       filtered enable drives every cell's clamps.
+     - Own row en_glitch_peak on the en_glitch bench at every corner: 1.2025 / 1.1973 /
+       1.2158 V at tt / slow / fast (``make record``).
    * - R5-15
      - On a 100 us supply ramp at ff, 125 C vref reaches 1.2509 V while vdd
        passes 1.29 to 1.31 V, below the supply range.
      - low
-     - @@R515FIX@@
-     - @@R515COV@@
+     - The start-up's rework (R5-1) keeps vref at or below 1.2129 V on
+       the 1 ms ramp at slow and fast and at six of the eight crossings; at tt,
+       at sf, 1.8 V, 27 C and at ss with low passives, -40 C it still passes 1.236
+       V while vdd is 1.31 to 1.35 V, below the supply range. The datasheet
+       states it (Supply ramps and output shorts).
+     - Both ramp benches print the peak of vref and the supply at
+       that moment: 1.2366 / 1.1998 / 1.1967 V on the 1 ms ramp at tt / slow /
+       fast (``make record``), at most 1.2594 V at the crossings (``make
+       crossings``); on the 1 us ramp at most 1.2042 V everywhere. A 100 us
+       ramp is not run; the two benches bracket it.
    * - R5-16
      - Released after a short to vdd through 1 kOhm, vref undershoots to 0.45 V
        at slow and is back in band after 0.43 to 0.52 us.
      - low
-     - Stated in the datasheet (Power-down and the enable input).
-     - The output-short bench (``make short``, ``doc/runs/short.txt``): @@R516COV@@
+     - Stated in the datasheet (Supply ramps and output shorts).
+     - The output-short bench (``make short``, ``doc/runs/short.txt``): after a short
+       to vdd through 1 kOhm vref undershoots to 0.54 V at worst (slow) and is back
+       in band after 0.62 to 0.76 us; after a short to vss it overshoots to 1.94 V
+       at worst (fast) and is back after 0.55 to 0.71 us.
    * - R5-17
      - Indirect compensation with Cc into d1 leaves the 100 kHz rejection at 14.2
        dB, because d1 follows vdd through pcas.
      - high
      - Cc into y1, with the supply feedforward of R5-13.
-     - Stretch row psrr_100khz at every corner: 42.6 / 40.7 / 47.4 dB at tt /
+     - Stretch row psrr_100khz at every corner: 43.1 / 41.1 / 48.0 dB at tt /
        slow / fast (``make record``), against 13.7 / 11.5 / 16.1 dB on the
-       Miller design (``doc/runs/compensation.txt``). At the crossings it gives
-       35.7 to 40.0 dB, but 33.6 dB at ff, 1.62 V, 125 C
+       Miller design (``doc/runs/compensation.txt``). At the crossings and at sf
+       and fs it gives 35.5 to 47.6 dB, but 33.4 dB at ff, 1.62 V, 125 C
        (``doc/runs/crossings.txt``), short of the stretch goal there.
    * - R5-18
      - Without a series resistor the zero over the sense-tap pole is lost: 43.2
@@ -444,8 +463,9 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        about 12 MHz until the 1 pF from g2 to vdd damped it. Both loop benches now
        force the margin to 0 where the gain climbs back through 0 dB above the
        crossover.
-     - Row core_loop_pm at every corner, 61.6 / 67.3 / 54.7 deg (``make
-       record``), and at the crossings, at least 54.8 deg at ff, 1.62 V, 125 C
+     - Row core_loop_pm at every corner, 61.4 / 67.1 / 54.4 deg (``make
+       record``), and at the crossings and at sf and fs, at least 53.4 deg at fs,
+       1.98 V, 125 C
        (``doc/runs/crossings.txt``).
    * - R5-19
      - A native NMOS follower as stage 2 needs g2 above what d1 reaches at slow
@@ -462,16 +482,18 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        sources a bounded multiple of it, and an interlock holds the pull off until
        d2 is up, in place of a keeper sized to outpull it (a fast supply ramp had
        pulled g2 past the keeper). Own row vtop_peak.
-     - Own row vtop_peak (at most 1.272 V) at every corner: @@R520A@@ (``make
-       record``). The 20-sample runs (``doc/runs/wakeup_mismatch.txt``): @@R520B@@.
-       At the crossings @@R520C@@ (``make crossings``).
+     - Own row vtop_peak (at most 1.272 V) at every corner: 1.2433 / 1.2316 / 1.2424 V at tt / slow / fast (``make
+       record``). The 20-sample runs (``doc/runs/wakeup_mismatch.txt``): at most 1.2426 V at slow, 1.2530 V at fast and 1.2586 V
+       at ff, 1.62 V, 125 C.
+       At the crossings at most 1.2491 V, except 1.3585 V at fs, 1.98 V, 125 C
+       with low passives, which stays on the pending list (``make crossings``).
    * - R5-21
      - Compensation returned to vdd puts 16 pF on g2, which the start-up slews by
        a volt in about 6.8 us.
      - medium
      - Dropped from the plan. Indirect compensation keeps Cc off g2, which
-       carries 1.25 pF (1 pF of MIM and xmp5's gate) and wakes in 3.41 / 5.41 /
-       2.90 us at tt / slow / fast.
+       carries 1.25 pF (1 pF of MIM and xmp5's gate) and, with the reworked
+       start-up, wakes in 2.45 / 4.12 / 2.22 us at tt / slow / fast.
      - None needed.
    * - R6-5
      - After the trim, a 100 mV, 10 ns supply step moved vref by 78 to 88 mV and
@@ -492,9 +514,10 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        which no loop figure gives. The model's core now settles after the release
        with one time constant that makes its tap reach the 0.1 % band when the
        core_start bench's tap does (Behavioural model in the datasheet).
-     - Row model_wakeup, @@R66A@@ at tt / slow / fast (``make record``), and the
-       model bench at the four crossings and sf and fs, @@R66B@@ (``make
-       crossings``). With the bias current halved: @@R66C@@ (``make
+     - Row model_wakeup, 0.66 / 0.81 / 0.48 % at tt / slow / fast (``make record``), and the
+       model bench at the four crossings and sf and fs, 0.15 to 4.95 % (``make
+       crossings``). With the bias current halved the transistors take 4.69 us
+       and the model 4.63 us at tt (``make
        model_bias_halved``).
    * - R8-5
      - The supply step's peak at vref (78 / 83 / 74 mV) was mostly the buffer's
@@ -507,8 +530,9 @@ pending list (``signoff/pending``). Figures quoted as covering a row come from
        gate2 to vdd damps that loop, and 0.81 pF from ncas to vss holds the
        cascode bias that the output follows at high frequency.
      - The supply-step bench prints the buffer alone, fed from an ideal 1.2 V
-       source, beside the macro: 4.3 / 4.5 / 4.2 mV at tt / slow / fast (``make
+       source, beside the macro: 4.4 / 4.5 / 4.2 mV at tt / slow / fast (``make
        record``), against 80.9 / 86.6 / 75.7 mV on the Miller design
        (``doc/runs/compensation.txt``). Row buffer_loop_pm, 67.6 / 72.1 / 61.9
-       deg, and at least 61.4 deg at the crossings, at ff, 1.62 V, 125 C
+       deg, and at least 61.4 deg at the crossings and at sf and fs, at ff,
+       1.62 V, 125 C
        (``doc/runs/crossings.txt``).

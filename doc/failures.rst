@@ -26,6 +26,33 @@ ib_su swing disturbed the bias
   on pgate did not help. ib_su now comes from a mirror of its own (0.2 uA more
   current), and the excursion is at most 0.64 %.
 
+En glitches re-woke the macro
+  Without a filter, low pulses on en of 5 ns to 1 us while running took vref to
+  1.2868 / 1.5498 / 1.2805 V at tt / slow / fast. An RC delay on the falling
+  edge with a Schmitt trigger met the row for the four pulses of the bench
+  (1.2026 / 1.1973 / 1.2142 V), but a pulse just longer than the delay left enf
+  low for a few to about 100 ns, and the loops came back half clamped: vref
+  reached 1.375 V at tt (70 ns pulse) and 1.564 V at slow (100 ns pulse), and vtop
+  up to 1.886 V, because the buffer drove vref up while vsel was 0.87 V and the
+  start-up pulled g2 while the first stage had no bias. The filter now also holds
+  every power-down for a minimum time (0.43 / 0.81 / 0.26 us).
+
+Minimum power-down as a latch
+  A latch that held the power-down until enb had been low long enough behaved
+  well on the pulses (1.2030 / 1.2004 / 1.2130 V) but is bistable in dc: gmin and
+  source stepping failed at 15 of 34 temperature points of the drift bench, vref
+  jumped by up to 44 mV between points, and at slow, code 63, the macro was
+  powered down at some temperatures, so the drift row read its fail value. A
+  timer capacitor recharged through two PMOS of L 15 replaced it, with a keeper
+  without which dynamic gmin stepping failed at 33 of 34 drift points. A delay
+  chain of L 1 alone left the timer part-charged (0.40 to 0.90 V), so the minimum
+  power-down shrank to 12 to 43 ns; the chain now has L 4 stages. Timer PMOS of L
+  20 have no valid model at ss (Pclm negative).
+
+  The figures in these two notes come from signoff sim runs of the en_glitch and
+  drift benches on changed netlists, and from copies of the en_glitch deck with
+  other pulse widths run in ngspice outside signoff.
+
 Bandgap loop (fw_core, fw_erramp, fw_startup)
 ---------------------------------------------
 
@@ -187,15 +214,17 @@ Start-up pull moved into y1
   the project's loop, supply-step and wake-up decks run in ngspice outside
   signoff; the figures of the design as built come from signoff runs.
 
-Model check refused with the bias current halved
+Model check refused with the bias current halved, since fixed
   ``make model_bias_halved`` halves the bias current in a copy to show that the
   model follows the transistors. On the indirectly compensated design the copy's
   core start-up lets go only once vtop has reached 1.2745 V at tt, past its final
   value, because nothing on g2 limits vtop's slew while the start-up pulls (see
   the note before). The model bench then refuses the run
-  (``doc/runs/model_bias_halved.txt``). The design as it is passes the same
-  bench. Not fixed yet: the start-up's release is reworked with the faster
-  wake-up (pending list, r5_wakeup).
+  (``doc/runs/model_bias_halved.txt`` of that tree). With the reworked start-up
+  the copy lets go at 0.84 V, the model bench accepts any release above 0 V, and
+  the model's core settles with a time constant from the core_start bench: with
+  the bias halved the transistors wake in 4.69 us and the model in 4.63 us at tt
+  (``doc/runs/model_bias_halved.txt``).
 
 pbias boost that never let go
   The first pbias boost tripped on a replica of two diode units (W 10, L 16)
@@ -445,3 +474,15 @@ Slope after the release taken as a slew limit
   linear loop gives for the error it sees, not a limit. The core bench no
   longer prints the slope, because its window does not exist when the start-up
   lets go late.
+
+Core loop's integrator after the reworked start-up
+  With the pbias boost and the replica pull in, the model that closed the core
+  loop after the release as an integrator with the loop bench's crossover and
+  margin was 26.8 % fast at slow (2.94 against 4.01 us; 3.2 % at tt and 13.2 % at
+  fast). After the release the transistors spend their time in the slow approach
+  of the sense taps, a second pull of the start-up and the trim tree's lag, which
+  no loop figure gives. The model's core now approaches its value with one time
+  constant set so that its tap reaches the 0.1 % band when the core_start bench's
+  tap does. Estimated from the same records, a time constant taken from vtop's
+  own 0.1 % time would have been about 9 % off at slow, and one taken from the
+  tap's last decade about 42 % off at tt.

@@ -27,7 +27,7 @@ the same state.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and PNP collectors |
-| en | input | 1 runs the reference, 0 powers it down (CMOS level from vdd) |
+| en | input | 1 runs the reference, 0 powers it down (CMOS level from vdd); a low shorter than about 50 ns is ignored, and a power-down lasts at least 0.26 to 0.81 us |
 | trim5 to trim0 | input | binary trim code, static CMOS levels from vdd, trim5 the most significant bit; 32 is the untrimmed midpoint and one step is about 1.07 mV |
 | vref | output | 1.200 V into 5 pF in parallel with 20 kOhm, pulled to vss while en is 0 |
 
@@ -49,27 +49,29 @@ trimmed one runs at trim code 32.
 |---|---|---|---|---|---|
 | Output vref | 1.164 to 1.236 V | 1.2011 | 1.1973 | 1.1967 | met |
 | Output vref at typical | 1.188 to 1.212 V | 1.2011 | | | met |
-| Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19948 to 1.20046 | | | met |
-| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 3.41 | 5.41 | 2.90 | met |
-| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2013 | 1.1973 | 1.2003 | met |
+| Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19946 to 1.20048 | | | met |
+| Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 2.45 | 4.12 | 2.22 | met |
+| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2014 | 1.1973 | 1.2020 | met |
+| Peak of vtop inside the macro during wake-up (own row) | at most 1.272 V | 1.2433 | 1.2316 | 1.2424 | met |
+| Peak of vref after low pulses on en of 5 ns, 20 ns, 200 ns and 1 us while running (own row) | at most 1.236 V | 1.2025 | 1.1973 | 1.2158 | met |
 | Box drift, -40 to 125 C | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
 | Box drift at trim codes 0 and 63 (own row) | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
-| Output mismatch sigma before trim, 30 samples at 27 C | at most 8 mV | 5.24 | | | met |
+| Output mismatch sigma before trim, 30 samples at 27 C | at most 8 mV | 5.66 | | | met |
 | Trim range below 1.2 V at code 0, and above at code 63 (own rows) | at least 20 mV | 33.2, 34.3 | 36.8, 30.5 | 37.4, 29.8 | met |
-| Supply rejection at 100 Hz | at least 50 dB | 64.1 | 59.7 | 78.1 | met |
-| Largest move of vref after a 100 mV supply step in 10 ns, down or up (own row) | at most 20 mV | 8.1 | 6.8 | 9.7 | met |
-| Time from that step until vref stays within 0.1 % (own row) | at most 1 us | 0.94 | 0.96 | 0.84 | met |
-| Power-down current at 125 C | at most 200 nA | 5.39 | 5.04 | 6.03 | met |
-| Power-down current at 125 C, trim codes 0 and 63 (own row) | at most 200 nA | 5.39 | 5.04 | 6.03 | met |
-| Enabled current less the load's 60 uA | at most 80 uA | 61.6 | | | met |
-| Core loop phase margin | at least 45 deg | 61.6 | 67.3 | 54.7 | met |
+| Supply rejection at 100 Hz | at least 50 dB | 64.1 | 59.7 | 78.8 | met |
+| Largest move of vref after a 100 mV supply step in 10 ns, down or up (own row) | at most 20 mV | 8.2 | 6.8 | 9.7 | met |
+| Time from that step until vref stays within 0.1 % (own row) | at most 1 us | 0.95 | 0.98 | 0.85 | met |
+| Power-down current at 125 C | at most 200 nA | 6.03 | 5.63 | 6.81 | met |
+| Power-down current at 125 C, trim codes 0 and 63 (own row) | at most 200 nA | 6.03 | 5.63 | 6.81 | met |
+| Enabled current less the load's 60 uA | at most 80 uA | 63.3 | | | met |
+| Core loop phase margin | at least 45 deg | 61.4 | 67.1 | 54.4 | met |
 | Buffer phase margin | at least 45 deg | 67.6 | 72.1 | 61.9 | met |
 | Bias current after a 1 us and a 1 ms supply ramp | at least 0.25 uA | 1.00 | 0.71 | 1.47 | met |
 | Core output (the selected tap) after both supply ramps | 1.164 to 1.236 V | 1.2011 | 1.1974 | 1.1966 | met |
 | Wake-up after 1 ms of sleep less that from power-down, at -40 and 125 C (own row) | -0.1 to 0.1 us | below 1 ns | below 1 ns | below 1 ns | met |
-| Model wake-up against transistors (model 3.48 / 4.58 / 3.16 us) | at most 20 % | 1.9 | 15.3 | 9.1 | met |
-| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.90 | 0.79 | 1.15 | met |
-| Supply rejection at 100 kHz (stretch) | at least 35 dB | 42.6 | 40.7 | 47.4 | met |
+| Model wake-up against transistors (model 2.47 / 4.09 / 2.23 us) | at most 20 % | 0.66 | 0.81 | 0.48 | met |
+| Model's average current at 1 kHz, load included (own row) | at most 1.47 uA | 0.85 | 0.84 | 1.06 | met |
+| Supply rejection at 100 kHz (stretch) | at least 35 dB | 43.1 | 41.1 | 48.0 | met |
 | Box drift at typical (stretch) | at most 35 ppm/C | 24.4 | | | met |
 
 The drawn core (`signoff/fw_core.toml`, kind analog) passes every check: zero DRC
@@ -83,43 +85,54 @@ errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netg
 | Worst difference of drawn wiring resistance between partner arms (own row) | at most 0.01 % of the arm | 0.0067 | | | met |
 
 The production trim (`benches/trim.sp`) wakes each mismatch sample at code 32,
-measures the step from codes 0 and 63 (1.057 to 1.083 mV), computes the code, wakes
+measures the step from codes 0 and 63 (1.060 to 1.080 mV), computes the code, wakes
 again at it and at its neighbour toward 1.2 V, and keeps the closer. Over the 30
-samples of `make record` it chose codes 22 to 42 and left every sample within
-0.52 mV of 1.2 V.
+samples of `make record` it chose codes 20 to 43 and left every sample within
+0.54 mV of 1.2 V.
 
 The model's average supply current against conversion rate (1 to 50 kHz, `en`
-high for the wake-up plus 5 us) is 0.90 uA at 1 kHz and 44.8 uA at 50 kHz at tt,
-and the macro itself draws 42.0 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
-The output noise from 10 Hz to 1 MHz is 0.59 to 0.85 mV rms, 50 to 71 % of the
+high for the wake-up plus 5 us) is 0.85 uA at 1 kHz and 42.5 uA at 50 kHz at tt,
+and the macro itself draws 40.8 uA at 50 kHz (`make duty`, `doc/runs/duty.txt`).
+The output noise from 10 Hz to 1 MHz is 0.60 to 0.85 mV rms, 50 to 71 % of the
 0.1 % settling band. The error amplifier less its pair gives 43 to 46 % of it, the
 input pair 20 to 25 % and the core's resistors 19 to 22 % (`make noise`,
 `doc/runs/noise.txt`).
 
 A 300-sample run of the mismatch bench with the extracted core (`make mismatch300`,
-recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 5.47 mV before trim. Against
+recorded in `doc/runs/mismatch_300.txt`) gave a sigma of 4.92 mV before trim. Against
 the first drawing at tt (`make drawings`, `doc/runs/drawings.txt`), whose tree
-still has the Miller-compensated amplifiers, the redrawn core with the trim
-selector wakes in 3.41 us against 3.96 us, drifts 24.42 against 24.43 ppm/C, and
-shows a 30-sample sigma of 5.24 against 4.75 mV.
+still has the Miller-compensated amplifiers and the old start-up, the redrawn core
+with the trim selector wakes in 2.45 us against 3.96 us, drifts 24.42 against
+24.43 ppm/C, and shows a 30-sample sigma of 5.66 against 4.75 mV.
 
 Both amplifiers are compensated indirectly, through the sources of their NMOS
 cascodes, so a fast supply step no longer lands on their output stages' gates.
 Against the Miller design before it (`make compensation`,
 `doc/runs/compensation.txt`, the same benches on both trees), a 100 mV step in
 10 ns moves vref by 6.8 to 9.7 mV instead of 78.6 to 87.8 mV and it is back in
-band within 0.84 to 0.96 us instead of 1.04 to 1.61 us, and the 100 kHz
-rejection is 40.7 to 47.4 dB instead of 11.5 to 16.1 dB. The wake-up at slow grew
-from 5.20 to 5.41 us, and inside the macro vtop now overshoots during the wake-up
-(up to 1.2732 V at slow), which the next step of the design takes up.
+band within 0.85 to 0.98 us instead of 1.04 to 1.61 us, and the 100 kHz
+rejection is 41.1 to 48.0 dB instead of 11.5 to 16.1 dB.
 
-The corner crossings (`make crossings`, `doc/runs/crossings.txt`), with the trim
-and supply-step benches among them, kept every binding row and every own row met:
-the loop margins are at least 54.8 and 61.4 deg, and a supply step moves vref by
-at most 10.0 mV for at most 0.96 us. The stretch row psrr_100khz is 33.6 dB at ff,
-1.62 V and 125 C, short of its 35 dB there, and 35.7 to 40.0 dB at the other
-crossings. The enabled current, which binds at tt alone, is 86 uA at ff, 1.62 V
-and 125 C.
+The wake-up was reworked: a latched boost in the error amplifier pulls the gate line
+of its PMOS sources down after `en` rises, and the core start-up pulls the output
+stage's gate through a replica of the output device, once the first stage is up,
+so that vtop ramps without racing past its value. `en` is filtered against low
+glitches of up to about 50 to 100 ns, and every power-down lasts at least 0.26 to
+0.81 us. Over 20 mismatch samples the wake-up takes at most 4.73 us at slow
+(6.04 us before), 2.35 us at fast and 2.94 us at ff, 1.62 V, 125 C (`make
+wakeup_mismatch`, `doc/runs/wakeup_mismatch.txt`), so the plan's 4.0 us target at
+slow is not met; it stays on the pending list.
+
+The corner crossings and the skewed corners sf and fs (`make crossings`,
+`doc/runs/crossings.txt`), with the trim, supply-step, core start-up and model
+benches among them, kept every binding row and every own row met but one: vtop
+peaks at 1.3585 V at fs, 1.98 V, 125 C with low passives, against the own row's
+1.272 V (vref peaks at 1.2043 V there). The loop margins are at least 53.4 and
+61.4 deg, a supply step moves vref by at most 11.7 mV for at most 0.98 us, the
+start-up lets go at 0.81 to 0.96 V, and the model's wake-up is within 5.0 % of
+the transistors'. The stretch row psrr_100khz is 33.4 dB at ff, 1.62 V and 125 C,
+short of its 35 dB there. The enabled current, which binds at tt alone, is 87 uA
+at ff, 1.62 V and 125 C and 96 uA at fs, 1.98 V, 125 C.
 The datasheet is in `doc/datasheet.rst`, the design review in
 `doc/design_review.rst`, and the design failures met so far in `doc/failures.rst`.
 
@@ -135,10 +148,10 @@ from the fault runs of `make record`, whose worst value and range
 |---|---|---|---|---|
 | pnp_group_of_seven | 7 Q2 units where 8 are meant | vref_typ | 1.2011 V | 1.1662 V at tt |
 | bias_release_tied_off | the gate of the bias start-up's release sense tied to vss | bias_start_fast | 1.00 / 0.71 / 1.47 uA | no value at tt and slow (vsel never enters its window), 0 uA at fast |
-| pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 64.1 / 59.7 / 78.1 dB | 0 dB at every corner |
-| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 5.39 / 5.04 / 6.03 nA | 4794 / 2487 / 8281 nA |
-| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.90 / 0.79 / 1.15 uA | 5.57 / 2.78 / 9.36 uA |
-| trim_levels_reversed | the trim selector's levels driven in reverse bit order | trimmed_vref | 1.19948 to 1.20046 V | 25 of 30 samples outside, 1.1836 to 1.2151 V |
+| pair_drains_swapped | input pair drains swapped at the top level | psrr_100hz | 64.1 / 59.7 / 78.8 dB | 0 dB at tt and slow, 67.3 dB at fast |
+| bias_sense_clamp_on_vdd | the bias start-up's sense clamp tied to vdd instead of vss | sleep_current, 125 C | 6.03 / 5.63 / 6.81 nA | 4794 / 2487 / 8282 nA |
+| bias_sense_clamp_on_vdd_in_model | the same slip, seen through the model's power-down current | model_duty_1khz | 0.85 / 0.84 / 1.06 uA | 5.53 / 2.84 / 9.28 uA |
+| trim_levels_reversed | the trim selector's levels driven in reverse bit order | trimmed_vref | 1.19946 to 1.20048 V | 25 of 30 samples outside, 1.1838 to 1.2139 V |
 
 The drawn core has its own layout fault, q1_swapped_with_q2 (Q1 one pitch off the
 array centre), which moves the worst centroid offset from 0 to 7.2 um
@@ -168,18 +181,18 @@ make check    # the tests, then signoff run on every configuration in signoff/
 CI does. `make check` ends with the verdict of `signoff run` for
 `signoff/felrefwake.toml` and `signoff/fw_core.toml`. `SIGNOFF OPEN` means that
 every failing item is on the pending list, `signoff/pending`, which CI prints.
-Today it holds the review findings on the wake-up at slow, the start-up's release
-and the enable input that the next step of the design takes up (design review
-R5-1, R5-11, R5-14 to R5-16 and R5-20).
+Today it holds the plan's 4.0 us wake-up target at slow over mismatch, vtop's peak
+at one skewed corner (fs, 1.98 V, 125 C), and the 100 kHz rejection at one
+crossing, each with its best figure.
 
 Other targets: `make gds` writes the drawn core to `build/gds/fw_core.gds`,
 `make model` compiles the model, `make layout_plot` draws the core's picture in
 `doc/plots/`, `make record` renews the sign-off records in `doc/runs/`, `make plots`
 the datasheet's wake-up, drift, rejection and supply-step curves, `make duty`, `make noise` and
-`make en_levels` the characterisation of `design/characterise.toml`,
-`make model_bias_halved` the model check with the bias current halved (where the
-model misses the transistors today, see the pending list),
-`make mismatch300` the 300-sample mismatch record, `make crossings` the corner
+`make en_levels` and `make short` the characterisation of `design/characterise.toml`,
+`make model_bias_halved` the model check with the bias current halved,
+`make mismatch300` the 300-sample mismatch record, `make wakeup_mismatch` the
+wake-up over 20 mismatch samples at slow, at fast and at ff, 1.62 V, 125 C, `make crossings` the corner
 crossings and the sf and fs corners of `design/crossings.toml`, and `make drawings` the comparison of the
 redrawn core with the first drawing, and `make compensation` the comparison of the
 indirect compensation with the Miller design before it. All of these run outside CI, and every file in
