@@ -107,6 +107,11 @@ def peak(times, values, start, end):
     return max(inside)
 
 
+def trough(times, values, start, end):
+    """Lowest sample of values between start and end."""
+    return -peak(times, [-value for value in values], start, end)
+
+
 def settling_time(times, values, start, end, final, band=BAND):
     """Time from start until values stay within band of final up to end; None if they never do."""
     low, high = final * (1 - band), final * (1 + band)
@@ -255,12 +260,12 @@ def glitch(record):
 
         # Take the peak and the dip from en falling, and the recovery from en rising
         peaks.append(peak(times, vref, low_from, end))
-        lowest = -peak(times, [-value for value in vref], low_from, end)
+        lowest = trough(times, vref, low_from, end)
         recovery = settling_time(times, vref, low_to, end, final)
         inside = VREF_LOW <= final <= VREF_HIGH and abs(final - first) <= AGREEMENT * abs(first)
         recoveries.append(recovery if inside else None)
         good = good and recoveries[-1] is not None
-        enable_lowest = -peak(times, [-value for value in filtered], low_from, end)
+        enable_lowest = trough(times, filtered, low_from, end)
         result += [(f"vref_glitch_peak_{label}_v", peaks[-1]),
                    (f"vref_glitch_low_{label}_v", lowest),
                    (f"vref_glitch_recovery_{label}_us", FAILED_US if recoveries[-1] is None else recoveries[-1] * 1e6),
@@ -311,7 +316,7 @@ def short(record):
         passed = [time for time in crossings(times, vref, final, True) + crossings(times, vref, final, False) if end <= time <= stop]
         lowest, highest = final, final
         if passed:
-            lowest = -peak(times, [-value for value in vref], min(passed), stop)
+            lowest = trough(times, vref, min(passed), stop)
             highest = peak(times, vref, min(passed), stop)
         result += [(f"{name}_vref_v", mean(times, vref, end - SHORT_SPAN, end - GUARD)),
                    (f"{name}_idd_ua", -mean(times, supply, end - SHORT_SPAN, end - GUARD) * 1e6),
