@@ -120,7 +120,7 @@ current is taken at 125 C at every corner.
      - 2.45
      - 4.12
      - 2.22
-   * - Peak of vref during wake-up (V)
+   * - Peak of vref during wake-up at code 32 (V)
      - at most 1.236
      - 1.2014
      - 1.1973
@@ -300,8 +300,10 @@ untrimmed sigma.
 
 The trim corrects the output at the temperature and supply of the test only. The
 string divides the same resistor as the divider, so the drift keeps its shape at
-every code (24.4 ppm/C box at tt, the same at codes 0, 32 and 63), and over -40 to
-125 C a trimmed part still moves by up to about 4.8 mV. Trim does not correct the
+every code (24.4 ppm/C box at tt, the same at codes 0, 32 and 63). A part without
+mismatch still moves by about 4.8 mV over -40 to 125 C. Mismatch changes the
+balance of the two temperature slopes, which a trim at one temperature does not
+restore, so a trimmed part can move by more than that. Trim does not correct the
 output noise (below), the supply dependence, or any shift after test such as
 package stress.
 
@@ -371,9 +373,13 @@ at -40 C and 125 C).
 
 .. image:: plots/wakeup.png
 
-Source: extracted core, ``make plots``. vref stays below 1.236 V at every corner
-and crossing while it settles (1.2020 V at worst, at fast in ``make record``;
-at most 1.2052 V at the crossings and at sf and fs in ``doc/runs/crossings.txt``). Inside
+Source: extracted core, ``make plots``. At code 32 vref stays below 1.236 V at
+every corner and crossing while it settles (1.2020 V at worst, at fast in ``make
+record``; at most 1.2052 V at the crossings and at sf and fs in
+``doc/runs/crossings.txt``). At other codes it can overshoot. Near codes 0 and 63
+the selected tap follows vtop's rise at the start-up release, and vref rises above
+1.236 V before it settles at fast and at 1.98 V, -40 C, and so do some trimmed
+parts. Do not rely on vref staying below 1.236 V before the 10 us have passed. Inside
 the macro, vtop rises ahead of the buffer and peaks at 1.2433 / 1.2316 / 1.2424 V at
 tt / slow / fast (own row vtop_peak, at most 1.272 V, the level at which the
 divided output would reach 1.236 V). Over 20 mismatch samples the wake-up takes
@@ -549,14 +555,15 @@ Temperature and supply
 
 .. image:: plots/psrr.png
 
-Source: extracted core, ``make plots``. The output curvature peaks near 45 C. The
-supply rejection is 60 to 78 dB at low frequency. It holds to 4 to 13 kHz, falls
-by about 20 dB a decade above that, following the core loop's gain, and reaches
-43.1 / 41.1 / 48.0 dB at 100 kHz at tt / slow / fast (``make record``). It is
-least, 14 to 17 dB, near 1 MHz, above the core loop's crossover (350 to 590 kHz),
-and rises again to 25 to 33 dB towards 10 MHz. At the corner crossings and at sf
-and fs the 100 kHz figure is 35.5 to 47.6 dB, but 33.4 dB at ff, 1.62 V, 125 C
-(``doc/runs/crossings.txt``).
+Source: extracted core, ``make plots``. The output curvature peaks near 45 C.
+Without mismatch, the supply rejection at the three corners is 60 to 78 dB at low
+frequency. It holds to 4 to 13 kHz, falls by about 20 dB a decade above that,
+following the core loop's gain, and reaches 43.1 / 41.1 / 48.0 dB at 100 kHz at tt /
+slow / fast (``make record``). It is least, 14 to 17 dB, near 1 MHz, above the core
+loop's crossover (350 to 590 kHz), and rises again to 25 to 33 dB towards 10 MHz. At
+the corner crossings and at sf and fs the 100 kHz figure is 35.5 to 47.6 dB, but
+33.4 dB at ff, 1.62 V, 125 C (``doc/runs/crossings.txt``). Mismatch spreads the
+low-frequency rejection widely, and at slow some parts fall below 50 dB.
 
 Supply steps
 ------------
@@ -903,9 +910,9 @@ model bench ran there too. Every binding row and every own row stayed met except
 one: the loop margins are at least 53.4 deg (core) and 61.4 deg (buffer), a 100 mV
 step moves vref by at most 11.7 mV and it is back in band within 0.98 us, the
 trim range kept at least 27.2 mV each way, vref peaks at most at 1.2052 V during
-a wake-up, the start-up lets go at 0.81 to 0.96 V, and the model's wake-up is
-within 5.0 % of the transistors' (4.95 % at sf, 1.8 V, 27 C). The miss is vtop's
-peak at fs, 1.98 V, 125 C with low passives, 1.3585 V against the own row's
+a wake-up at code 32, the start-up lets go at 0.81 to 0.96 V, and the model's
+wake-up is within 5.0 % of the transistors' (4.95 % at sf, 1.8 V, 27 C). The miss
+is vtop's peak at fs, 1.98 V, 125 C with low passives, 1.3585 V against the own row's
 1.272 V (see Wake-up and conversion timing). The enabled current, specified at tt
 alone, is 87 uA at ff, 1.62 V, 125 C and 96 uA at fs, 1.98 V, 125 C, and the
 stretch row psrr_100khz is 33.4 dB at ff, 1.62 V, 125 C, short of its 35 dB. The

@@ -51,7 +51,7 @@ trimmed one runs at trim code 32.
 | Output vref at typical | 1.188 to 1.212 V | 1.2011 | | | met |
 | Trimmed vref, every one of 30 mismatch samples at 27 C | 1.1988 to 1.2012 V | 1.19946 to 1.20048 | | | met |
 | Wake-up to 0.1 %, worst of long and short sleep | at most 10 us | 2.45 | 4.12 | 2.22 | met |
-| Peak of vref during wake-up (own row) | at most 1.236 V | 1.2014 | 1.1973 | 1.2020 | met |
+| Peak of vref during wake-up at code 32 (own row) | at most 1.236 V | 1.2014 | 1.1973 | 1.2020 | met |
 | Peak of vtop inside the macro during wake-up (own row) | at most 1.272 V | 1.2433 | 1.2316 | 1.2424 | met |
 | Peak of vref after low pulses on en of 5 ns, 20 ns, 200 ns and 1 us while running (own row) | at most 1.236 V | 1.2025 | 1.1973 | 1.2158 | met |
 | Box drift, -40 to 125 C | at most 60 ppm/C | 24.4 | 24.2 | 25.1 | met |
