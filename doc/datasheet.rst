@@ -765,9 +765,12 @@ Drawn core
 
 .. image:: plots/fw_core_layout.png
 
-The drawn core is 173.7 by 131.9 um (22,913 um2) and is written by
-``layout/fw_core_layout.py`` with the primitives of ``layout/primitives.py``
-(``make gds``, picture by ``make layout_plot``). Nine PNPs sit in a 5 by 5 array of
+The drawn core is 173.9 by 132.2 um (22,989 um2, ``doc/runs/signoff_fw_core.txt``)
+and is written by ``layout/fw_core_layout.py`` with the primitives of
+``layout/primitives.py`` (``make gds``, picture by ``make layout_plot``). Its
+origin is the outer corner of the substrate ring, whose p+ implant reaches
+0.125 um beyond the ring on every side, so the outline runs from (-0.125, -0.125)
+to (173.785, 132.065) um and holds every layer. Nine PNPs sit in a 5 by 5 array of
 the kit's own cell with Q1 at the centre and its eight Q2 around it, ringed by 16
 dummies, between the two columns of the input pair. The 95 resistor units are one
 row of equal res_high_po_1p41 segments in one orientation with two shorted dummies

@@ -395,6 +395,14 @@ Drift bench window at the trim ends
 Drawn core (fw_core layout)
 ---------------------------
 
+Ring implant cut at the outline
+  The substrate ring's tap ran to the outline and its psdm stopped there, so the
+  implant did not enclose the tap on the four outer edges (psd.5a, at least
+  0.125 um). The kit's KLayout deck that the sign-off runs has no rule on psdm
+  around diffusion or tap, and Magic's rules did not flag it, so the sign-off
+  passed. The psdm now reaches 0.125 um beyond the ring's tap on every side, and
+  the outline with it.
+
 Pair gates shorted in LVS
   The gate stubs of the pair's two mirrored columns overlapped over the shared
   gate buses, so sa and sb were one net. The stubs of the two columns are now

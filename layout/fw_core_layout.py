@@ -46,8 +46,9 @@ NEAR = ("ta1", "ta2", "ta3", "tb1", "tb2", "tb3", "rb", "r1m1", "dt1", "vtrim", 
 # Nets that leave the row straight down from their pads on met3
 DROPS = ("qa", "qb")
 
-# Substrate ring width
-RING = 1.0
+# Substrate ring width, from the origin, and the psdm around its tap (psd.5a and 5b: at least
+# 0.125 um), which takes the outline that far beyond the ring on every side
+RING, RING_IMPLANT = 1.0, 0.125
 
 top = gdstk.Cell("fw_core")
 
@@ -484,7 +485,7 @@ def build():
     sides_of_ring = ((0, 0, width, RING), (0, core_height - RING, width, core_height), (0, RING, RING, core_height - RING), (width - RING, RING, width, core_height - RING))
     for x0, y0, x1, y1 in sides_of_ring:
         box(top, TAP, x0, y0, x1, y1)
-        box(top, PSDM, max(x0 - 0.125, 0), max(y0 - 0.125, 0), min(x1 + 0.125, width), min(y1 + 0.125, core_height))
+        box(top, PSDM, x0 - RING_IMPLANT, y0 - RING_IMPLANT, x1 + RING_IMPLANT, y1 + RING_IMPLANT)
         box(top, LI, x0, y0, x1, y1)
         box(top, MET1, x0, y0, x1, y1)
         cuts(top, LICON, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, 0.17, 0.68)
@@ -506,7 +507,7 @@ def build():
         label(top, net, MET1, *emitter(*position))
 
     library.add(top)
-    return library, width, core_height
+    return library, width + 2 * RING_IMPLANT, core_height + 2 * RING_IMPLANT
 
 
 def main():

@@ -76,7 +76,7 @@ trimmed one runs at trim code 32.
 
 The drawn core (`signoff/fw_core.toml`, kind analog) passes every check: zero DRC
 errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen,
-732 fF of extracted wiring on 22,913 um2 (173.7 by 131.9 um), and its three rows.
+732 fF of extracted wiring on 22,989 um2 (173.9 by 132.2 um), and its three rows.
 
 | fw_core row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
